@@ -1,0 +1,61 @@
+Havris startup bench: supply ramp with the clock running, then reset
+* ----------------------------------------------------------------------------
+* startup.sp   Start-up of the macro from a supply ramp
+* ----------------------------------------------------------------------------
+
+.include ../top/havris_mdac.spice
+
+.param tclk = {1/fclk}
+.param vfs  = {vrefp - vrefn}
+
+* == Supply ramp over 1 us, references and bias present throughout ==========
+vdd   vdd   0 pwl(0 0 1u {vdd})
+vrp   vrefp 0 {vrefp}
+vrn   vrefn 0 {vrefn}
+iib   0 ibias {ibias}
+
+* == Clock from the start, reset released 100 ns after 90 % supply ==========
+vclk  clk_s 0 pulse(0 {vdd} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk  clk_s clk 50
+vrst  rst_s 0 pwl(0 0 1000n 0 1000.5n {vdd})
+rrst  rst_s rst_n 50
+
+* == Full-scale DC input through 50 Ohm a side ===============================
+vinp  inp_s 0 {vicm + vfs/2}
+vinn  inn_s 0 {vicm - vfs/2}
+rinp  inp_s vinp 50
+rinn  inn_s vinn 50
+
+* == Test port idle ==========================================================
+vtck  tck_s 0 0
+vtdi  tdi_s 0 0
+vtcs  tcs_s 0 0
+rtck  tck_s tck 50
+rtdi  tdi_s tdi 50
+rtcs  tcs_s tcs 50
+
+xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
++ tck tdi tcs tdo tp_p tp_n vdd 0 havris_mdac
+
+* == Loads ===================================================================
+cop   vop     0 {cload}
+con   von     0 {cload}
+chold ph_hold 0 0.2p
+cd2   dout2   0 50f
+cd1   dout1   0 50f
+cd0   dout0   0 50f
+ctdo  tdo     0 50f
+ctpp  tp_p    0 10p
+ctpn  tp_n    0 10p
+rtpp  tp_p    0 100meg
+rtpn  tp_n    0 100meg
+
+.control
+save v(vdd) v(vop) v(von) v(ph_hold)
+tran 0.5n 3900n
+set wr_vecnames
+set wr_singlescale
+wrdata startup.dat v(vdd) v(vop) v(von) v(ph_hold)
+.endc
+
+.end

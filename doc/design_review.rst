@@ -1,0 +1,120 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings of the Havris plan and their coverage
+.. ---------------------------------------------------------------------------
+
+========================================
+Havris design review findings
+========================================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before design by readers who had no part in it, working concrete cases
+at the worst corner by hand. The table lists each finding with its failing case, its severity,
+the fix taken and the test or run that covers it in this project. A finding marked *open* has
+no covering run yet; its row in ``signoff/pending`` says where it will be covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - At ss_cold a transmission gate cannot pass a level between about 0.55 and 0.95 V, so
+       the flip switch opens the hold loop at VIN = +-0.3 V (VO near 0).
+     - Every switch that passes 0.45 to 1.05 V is a bootstrapped ``havris_bsw``; switches to
+       vrefp are PMOS and to vrefn NMOS.
+     - ``bsw_ron`` bench at ss_cold (section 3); residue bench stair points at VIN = +-0.3 V.
+   * - R2
+     - high
+     - The stability deck's operating point leaves the summing, CMFB and boost nodes floating,
+       so the Tian probe measures a dead amplifier.
+     - Each capacitor that blocks a DC loop gets 1 Tohm in series with a DC source at its
+       settled-hold value; the deck compares .op and transient values.
+     - ``stability`` bench: prints the .op and transient output common mode and summing nodes
+       and fails beyond 10 mV.
+   * - R3
+     - high
+     - A 0.39 % gain error rebuilt with ideal weights gives a sawtooth of -62.9 dBc alone.
+     - Finite gain and settling within 0.17 %; THD counts every harmonic 2 to 31 after
+       aliasing.
+     - ``tests/test_measure.py``: a stage with 0.4 % gain error reads -62.6 +- 0.3 dBc; the
+       thd bench prints the gain beside THD.
+   * - R4
+     - high
+     - With the outputs shorted in sampling only, the OTA rails during compare and starts the
+       hold 0.8 V away.
+     - Outputs shorted and CMFB refreshed through sample and compare (ph_x).
+     - ``settle`` bench: steps of both signs, vop and von printed at the end of compare.
+   * - R5
+     - high
+     - A C_H short that stalls at mid-rail leaves decision-dependent charge (about 85 mV of
+       memory).
+     - Both C_H bottom plates reset to vrefp through PMOS outside hold.
+     - ``residue`` bench memory pair: the same VIN after +FS and after -FS.
+   * - R6
+     - medium
+     - A long-L PMOS input pair near 0.15 V leaves its tail 0.08 V at ss_cold.
+     - nfet_01v8_lvt input pair with top plates reset to vrefp; short PMOS in stacks.
+     - ``ota_op`` bench at ss_cold, headroom table in ``doc/notes/ota-headroom.md``.
+   * - R7
+     - medium
+     - With 10 mV threshold sigma, two or more of 40 samples fail 4.2 % of the time.
+     - Threshold sigma <= 7 mV and mean <= 5 mV; latch input pair W L >= 4 um2.
+     - Open: comparator-only Monte Carlo of 300 samples (``make comp-mc``), then the mc row.
+   * - R8
+     - medium
+     - About 142,000 MOSFET-microseconds of transients fill the CI budget before any rerun.
+     - Budget CI in core-seconds; mc <= 2.5 us a sample; testmode steps both codes in one
+       frozen hold.
+     - CI prints its wall time and each bench's time (``tools/bench_times.py``).
+   * - R9
+     - medium
+     - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal
+       pair would reject.
+     - Stress limit per oxide pair: Vgs and Vgd always, Vgb only while off.
+     - Open: ``bsw_stress`` bench at ff_hot, recorded outside CI.
+   * - R10
+     - medium
+     - A frozen hold lasts milliseconds; a boosted gate leaking 1 nA into 200 fF droops 5 V a
+       millisecond.
+     - Every switch that is on in a frozen hold keeps its drive for 1 ms at ff_hot.
+     - Open: leakage bench at ff_hot on the boosted nodes.
+
+2. Findings of the second review
+================================
+
+Two further cases were found by reading the plan; they are numbered S1 and S2 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - At ff_hot the output short closes about 0.4 ns after ph_h falls, while the next stage
+       learns of the end of hold only from ph_hold, which falls with ph_h. A 2 kOhm short
+       across two 0.5 pF loads loses about 45 % of VO within 0.3 ns.
+     - ph_hold falls at its loaded pin (0.2 pF) at least 2 ns before ph_h, ph_x or any
+       reference switch changes, at every corner. Every bench reads the residue at the fall
+       of ph_hold.
+     - ``clkgen`` block bench (``ph_hold_lead_ns`` at each corner); residue, settle, thd and
+       mc read VO at the ph_hold pin.
+   * - S2
+     - medium
+     - In a frozen hold the summing nodes and the CMFB node float and the CMFB refresh has
+       stopped; 1.2 pA of differential leakage over 1 ms moves the residue by the whole
+       0.5 % test limit, and the 4 us testmode bench cannot see it.
+     - The tester's read window is stated in the datasheet; an ff_hot check with mismatch
+       extrapolates the drift of the summing and CMFB nodes to its end.
+     - Open: not built yet, listed in ``signoff/pending``.

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# post.py   Bench post-processing, prints figures for sign-off
+# ----------------------------------------------------------------------------
+"""Figures of the Havris benches from their waveform tables.
+
+Usage: python3 -m havris.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. The corner's vdd, vrefp and vrefn come from
+$SIGNOFF_VDD, $SIGNOFF_VREFP and $SIGNOFF_VREFN. Each figure is printed as
+'name = value'. Any missing or garbled input ends with exit status 1.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, waves
+
+VOP, VON, HOLD = "v(vop)", "v(von)", "v(ph_hold)"
+DOUT = ("v(dout2)", "v(dout1)", "v(dout0)")
+
+
+class Corner:
+    def __init__(self, environment):
+        try:
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vr = float(environment["SIGNOFF_VREFP"]) - float(environment["SIGNOFF_VREFN"])
+        except KeyError as missing:
+            raise waves.WaveError(f"the corner value {missing} is not set") from None
+        except ValueError as error:
+            raise waves.WaveError(f"a corner value is not a number ({error})") from None
+
+
+# == Holds ===================================================================
+
+def holds(table, vdd):
+    """(start, end) of every complete ph_hold pulse, from its pin."""
+    time, level = table["time"], table[HOLD]
+    starts = waves.crossings(time, level, vdd / 2, rising=True)
+    ends = waves.crossings(time, level, vdd / 2, rising=False)
+    pairs = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            pairs.append((start, later[0]))
+    if not pairs:
+        raise waves.WaveError("ph_hold never completes a pulse")
+    return np.array(pairs)
+
+
+def conversions(table, corner, pairs):
+    """Residue and K at the end of each hold; VIN at its start."""
+    time = table["time"]
+    starts, ends = pairs[:, 0], pairs[:, 1]
+    vo = waves.at(time, waves.differential(table, VOP, VON), ends)
+    bits = [measure.bits_of(waves.at(time, table[name], ends), corner.vdd) for name in DOUT]
+    k = measure.k_of(do=bits[1], k1=bits[0], k2=bits[2])
+    vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), starts) if "v(vinp)" in table else None
+    return vin, vo, k
+
+
+# == Benches =================================================================
+
+def residue(folder, corner):
+    table = waves.read_table(folder / "residue.dat", ("v(vinp)", "v(vinn)", VOP, VON, HOLD, *DOUT, "v(tag)"))
+    pairs = holds(table, corner.vdd)
+    vin, vo, k = conversions(table, corner, pairs)
+    tag = np.rint(waves.at(table["time"], table["v(tag)"], pairs[:, 0] + 1e-9))
+
+    used = np.isin(tag, (1, 2, 3))
+    if used.sum() < 40:
+        raise waves.WaveError(f"only {int(used.sum())} stair and threshold points were converted, 40 planned")
+    after_plus, after_minus = vo[tag == 5], vo[tag == 6]
+    if after_plus.size != 1 or after_minus.size != 1:
+        raise waves.WaveError("the memory pair is incomplete")
+
+    wrong = np.sum((measure.ideal_k(vin, corner.vr) != k) & used
+                   & (np.min(np.abs(vin[:, None] - np.array([-corner.vr / 2, 0, corner.vr / 2])), axis=1) > 0.03))
+    return {
+        "gain": measure.gain_fit(vin[used], vo[used], k[used]),
+        "recon_error_lsb": measure.recon_error_lsb(vin[used], vo[used], k[used], corner.vr),
+        "memory_mv": abs(after_plus[0] - after_minus[0]) * 1e3,
+        "vo_peak_v": float(np.max(np.abs(vo[used]))),
+        "decision_errors": int(wrong),
+        "points": int(used.sum()),
+    }
+
+
+def settle(folder, corner):
+    table = waves.read_table(folder / "settle.dat", (VOP, VON, HOLD))
+    pairs = holds(table, corner.vdd)
+    length = pairs[:, 1] - pairs[:, 0]
+    normal = np.median(length[length < 2 * length.min()])
+    frozen = pairs[length > 5 * normal]
+    if len(frozen) < 2:
+        raise waves.WaveError(f"{len(frozen)} frozen holds found, 2 planned")
+    time, vo = table["time"], waves.differential(table, VOP, VON)
+    at_end = waves.at(time, vo, frozen[:, 0] + normal)
+    settled = waves.at(time, vo, frozen[:, 1])
+    if np.sign(settled).min() >= 0 or np.sign(settled).max() <= 0:
+        raise waves.WaveError("the frozen holds do not cover steps of both signs")
+    start = frozen[:, 0] - 0.1e-9
+    figures = {"error_mv": measure.settling_error_mv(at_end, settled), "hold_ns": normal * 1e9}
+    for index, (plus, minus) in enumerate(zip(waves.at(time, table[VOP], start), waves.at(time, table[VON], start))):
+        figures[f"vop_end_c{index}"] = plus
+        figures[f"von_end_c{index}"] = minus
+    figures["step_v"] = float(np.max(np.abs(settled)))
+    return figures
+
+
+def thd(folder, corner, samples=64, cycles=13):
+    table = waves.read_table(folder / "thd.dat", ("v(vinp)", "v(vinn)", "v(xdut.ph_se)", VOP, VON, HOLD, *DOUT))
+    pairs = holds(table, corner.vdd)
+    if len(pairs) < samples:
+        raise waves.WaveError(f"{len(pairs)} holds, {samples} needed")
+    pairs = pairs[-samples:]
+    _, vo, k = conversions(table, corner, pairs)
+    rebuilt = measure.reconstruct(vo, k, corner.vr)
+
+    # Input at the sampling instant, the fall of ph_se before each hold
+    time = table["time"]
+    falls = waves.crossings(time, table["v(xdut.ph_se)"], corner.vdd / 2, rising=False)
+    instants = np.array([falls[falls < start][-1] for start in pairs[:, 0]])
+    vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), instants)
+    return {
+        "thd_dbc": measure.thd_dbc(rebuilt, cycles),
+        "sndr_db": measure.sndr_db(rebuilt, cycles),
+        "gain": measure.gain_fit(vin, vo, k),
+        "amplitude_v": measure.fundamental_amplitude(rebuilt, cycles),
+    }
+
+
+def startup(folder, corner):
+    table = waves.read_table(folder / "startup.dat", ("v(vdd)", VOP, VON, HOLD))
+    time = table["time"]
+    ramp = waves.crossings(time, table["v(vdd)"], 0.9 * corner.vdd, rising=True)
+    if not ramp.size:
+        raise waves.WaveError("vdd never reaches 90 %")
+    pairs = holds(table, corner.vdd)
+    vo = waves.at(time, waves.differential(table, VOP, VON), pairs[:, 1])
+    if len(vo) < 4:
+        raise waves.WaveError("fewer than four holds after start-up")
+    final = vo[-1]
+    off = np.abs(vo - final) > 1e-3
+    last_bad = np.nonzero(off)[0]
+    # Valid from the hold after the last one that was off
+    valid = pairs[last_bad[-1] + 1, 1] if last_bad.size else pairs[0, 1]
+    if last_bad.size and last_bad[-1] + 1 >= len(vo) - 1:
+        raise waves.WaveError("the residue is not settled by the end of the run")
+    return {"valid_after_us": (valid - ramp[0]) * 1e6, "settled_v": final}
+
+
+BENCHES = {"residue": residue, "settle": settle, "thd": thd, "startup": startup}
+
+
+def main(arguments=None, environment=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    environment = os.environ if environment is None else environment
+    if not arguments or arguments[0] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else environment.get("SIGNOFF_DIR", ""))
+    try:
+        if not str(folder) or not folder.is_dir():
+            raise waves.WaveError(f"no run folder {folder}")
+        figures = BENCHES[arguments[0]](folder, Corner(environment))
+    except (waves.WaveError, measure.MeasureError) as error:
+        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

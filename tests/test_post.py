@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------------
+# test_post.py   Bench post-processing on synthetic waveform tables
+# ----------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from havris import measure, post, waves
+
+CASES = Path(__file__).parent / "cases"
+VDD, VR, VICM = 1.5, 1.2, 0.75
+TCONV = 100e-9
+ENVIRONMENT = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_VREFP": "1.35", "SIGNOFF_VREFN": "0.15"}
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def schedule(levels, step=0.5e-9, gain=2.0, hold_scale=None, frozen=()):
+    """Waveforms of an ideal stage: one conversion a TCONV, hold in its second half."""
+    hold_scale = hold_scale or {}
+    time, edges, index = [], [], 0.0
+    start = 0.0
+    spans = []
+    for number, level in enumerate(levels):
+        length = TCONV / 2 * (20 if number in frozen else 1)
+        spans.append((start + TCONV / 2, start + TCONV / 2 + length, level))
+        start += TCONV / 2 + length
+    time = np.arange(0, start + TCONV / 2, step)
+    vin = np.zeros_like(time)
+    hold = np.zeros_like(time)
+    vo = np.zeros_like(time)
+    code = np.zeros((3, time.size))
+    tag = np.zeros_like(time)
+    for number, (begin, end, level) in enumerate(spans):
+        k = measure.ideal_k(level, VR)
+        during = (time >= begin) & (time < end)
+        before = (time >= begin - TCONV / 2) & (time < end)
+        # The internal hold outlasts ph_hold by 3 ns; decisions last until the next compare
+        inner = (time >= begin) & (time < end + 3e-9)
+        decided = (time >= begin - TCONV / 4) & (time < end + TCONV / 4)
+        vin[before] = level
+        hold[during] = VDD
+        # First-order settling toward the ideal residue from zero
+        target = gain * level - gain / 2 * k * VR
+        vo[inner] = target * (1 - np.exp(-(time[inner] - begin) / 3e-9))
+        do, k1, k2 = level > 0, level > VR / 2, level > -VR / 2
+        code[:, decided] = np.array([[k1], [do], [k2]]) * VDD
+        tag[before] = number
+    return time, vin, vo, hold, code, tag
+
+
+def residue_table(folder, gain=2.0, swap_dout=False):
+    stair = list(np.linspace(-VR, VR, 32))
+    points = [-0.61, -0.59, -0.01, 0.01, 0.59, 0.61, -0.3, 0.3]
+    memory = [VR, 0.3, -VR, 0.3]
+    levels = [0.3] * 3 + stair + points + memory
+    tags = [0] * 3 + [1] * 32 + [2] * 6 + [3] * 2 + [4, 5, 4, 6]
+    time, vin, vo, hold, code, number = schedule(levels, gain=gain)
+    tag = np.array(tags, dtype=float)[number.astype(int)]
+    if swap_dout:
+        code = code[::-1]
+    write(folder / "residue.dat", {"time": time, "v(vinp)": VICM + vin / 2, "v(vinn)": VICM - vin / 2,
+                                   "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2, "v(ph_hold)": hold,
+                                   "v(dout2)": code[0], "v(dout1)": code[1], "v(dout0)": code[2], "v(tag)": tag})
+
+
+# == residue =================================================================
+
+def test_residue_ideal_stage(tmp_path):
+    residue_table(tmp_path)
+    figures = post.residue(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["gain"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["recon_error_lsb"] < 0.05
+    assert figures["memory_mv"] < 0.01
+    assert figures["decision_errors"] == 0
+
+
+def test_residue_low_gain_is_seen(tmp_path):
+    residue_table(tmp_path, gain=1.98)
+    figures = post.residue(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["gain"] == pytest.approx(1.98, abs=1e-4)
+    # 1 % gain error on a residue of up to VR/4 from the segment centre
+    assert figures["recon_error_lsb"] == pytest.approx(0.01 * 0.3 / measure.lsb(VR), rel=0.01)
+
+
+def test_residue_swapped_outputs_are_seen(tmp_path):
+    residue_table(tmp_path, swap_dout=True)
+    figures = post.residue(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["recon_error_lsb"] > 50
+
+
+def test_residue_missing_file_fails(tmp_path):
+    assert post.main(["residue", str(tmp_path)], ENVIRONMENT) == 1
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "truncated.dat"])
+def test_residue_garbled_file_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "residue.dat")
+    assert post.main(["residue", str(tmp_path)], ENVIRONMENT) == 1
+
+
+def test_missing_corner_value_fails(tmp_path):
+    residue_table(tmp_path)
+    assert post.main(["residue", str(tmp_path)], {"SIGNOFF_VDD": "1.5"}) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    residue_table(tmp_path)
+    assert post.main(["residue", str(tmp_path)], ENVIRONMENT) == 0
+    assert "recon_error_lsb = " in capsys.readouterr().out
+
+
+# == settle ==================================================================
+
+def settle_table(folder, tau):
+    levels = [0.3, 0.3, VR, -VR]
+    time, vin, vo, hold, code, number = schedule(levels, frozen=(2, 3))
+    # Slower settling: redo the residue with the given time constant
+    for span in (2, 3):
+        begin = time[(number == span) & (hold > 0)][0]
+        during = (number == span) & (time >= begin)
+        target = 2 * levels[span] - measure.ideal_k(levels[span], VR) * VR
+        vo[during] = target * (1 - np.exp(-(time[during] - begin) / tau))
+    write(folder / "settle.dat", {"time": time, "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2, "v(ph_hold)": hold})
+
+
+def test_settle_fast_and_slow(tmp_path):
+    settle_table(tmp_path, 3e-9)
+    fast = post.settle(tmp_path, post.Corner(ENVIRONMENT))
+    assert fast["error_mv"] < 0.01
+    settle_table(tmp_path, 12e-9)
+    slow = post.settle(tmp_path, post.Corner(ENVIRONMENT))
+    # 0.6 V step read 49.75 ns into the hold (the pin crossing lies half a step early)
+    assert slow["error_mv"] == pytest.approx(600 * np.exp(-49.75 / 12), rel=0.005)
+
+
+def test_settle_needs_frozen_holds(tmp_path):
+    residue_table(tmp_path)
+    (tmp_path / "residue.dat").rename(tmp_path / "settle.dat")
+    with pytest.raises(waves.WaveError):
+        post.settle(tmp_path, post.Corner(ENVIRONMENT))
+
+
+# == thd =====================================================================
+
+def thd_table(folder, gain):
+    count, cycles = 72, 13
+    levels = VR * np.sin(2 * np.pi * cycles * np.arange(count) / 64 + 0.3)
+    time, vin, vo, hold, code, number = schedule(list(levels), gain=gain)
+    # Sampling instant: a falling edge of ph_se 10 ns before each hold
+    phase_se = np.where((time % TCONV) < TCONV / 2 - 10e-9, VDD, 0.0)
+    write(folder / "thd.dat", {"time": time, "v(vinp)": VICM + vin / 2, "v(vinn)": VICM - vin / 2,
+                               "v(xdut.ph_se)": phase_se, "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2,
+                               "v(ph_hold)": hold, "v(dout2)": code[0], "v(dout1)": code[1], "v(dout0)": code[2]})
+
+
+def test_thd_of_gain_error(tmp_path):
+    thd_table(tmp_path, gain=2 * (1 - 0.004))
+    figures = post.thd(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["thd_dbc"] == pytest.approx(-62.6, abs=0.3)
+    assert figures["gain"] == pytest.approx(2 * (1 - 0.004), abs=1e-4)
+
+
+def test_thd_of_ideal_stage_is_low(tmp_path):
+    thd_table(tmp_path, gain=2 * (1 - 1e-6))
+    assert post.thd(tmp_path, post.Corner(ENVIRONMENT))["thd_dbc"] < -100
+
+
+# == startup =================================================================
+
+def test_startup_time(tmp_path):
+    levels = [VR] * 30
+    time, vin, vo, hold, code, number = schedule(levels)
+    vdd = np.clip(time / 1e-6, 0, 1) * VDD
+    # Residues wrong for the first 12 conversions
+    vo = np.where(time < 12 * TCONV + TCONV / 2, vo + 0.05, vo)
+    write(tmp_path / "startup.dat", {"time": time, "v(vdd)": vdd, "v(vop)": VICM + vo / 2,
+                                     "v(von)": VICM - vo / 2, "v(ph_hold)": hold})
+    figures = post.startup(tmp_path, post.Corner(ENVIRONMENT))
+    # Conversion 12 is the first right one, its hold ends at 1.3 us; 90 % at 0.9 us
+    assert figures["valid_after_us"] == pytest.approx(1.3 - 0.9, abs=0.002)
