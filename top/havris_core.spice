@@ -28,11 +28,19 @@ xota sumn sump vop von ph_h ph_hb ph_x ph_xb vrefp vrefn vbn vbp vbcn vbcp cmfb 
 xbias ibias vbn vbp vbcn vbcp vdd vss havris_bias
 
 * Comparator bank
-xbankp vinp bankp ph_s vdd vss havris_bsw w=4
-xbankn vinn bankn ph_s vdd vss havris_bsw w=4
-xcmp0 bankp bankn vss vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb do do_b vrefp vrefn vdd vss havris_comp
-xcmp1 bankp bankn vdd vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb k1 k1_b vrefp vrefn vdd vss havris_comp
-xcmp2 bankp bankn vss vdd ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb k2 k2_b vrefp vrefn vdd vss havris_comp
+* Each comparator has its own pair of input switches. With one shared pair
+* the strobe kickback of the zero comparator reached the +-VR/2 comparators
+* through the common bottom plates and moved their thresholds outward by
+* about 30 mV at tt.
+xbank0p vinp bank0p ph_s vdd vss havris_bsw w=4
+xbank0n vinn bank0n ph_s vdd vss havris_bsw w=4
+xbank1p vinp bank1p ph_s vdd vss havris_bsw w=4
+xbank1n vinn bank1n ph_s vdd vss havris_bsw w=4
+xbank2p vinp bank2p ph_s vdd vss havris_bsw w=4
+xbank2n vinn bank2n ph_s vdd vss havris_bsw w=4
+xcmp0 bank0p bank0n vss vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb do do_b vrefp vrefn vdd vss havris_comp
+xcmp1 bank1p bank1n vdd vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb k1 k1_b vrefp vrefn vdd vss havris_comp
+xcmp2 bank2p bank2n vss vdd ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb k2 k2_b vrefp vrefn vdd vss havris_comp
 
 * Decode and reference drivers
 xdec do k1 k2 force_en fdo fk1 fk2 ph_h ph_x dout2 dout1 dout0

@@ -1,0 +1,117 @@
+# Havris
+
+Havris is the first stage of a 10-bit, 10 MS/s pipelined ADC for image-sensor readout, built as a
+SKY130 hard macro at 1.5 V (1.4 to 1.6 V, -20 to 85 C). It is a 2-bit MDAC with merged
+sample-and-hold: the stage samples a 2.4 Vpp differential input directly onto its capacitor
+array through bootstrapped switches, so no S/H amplifier is needed, and its OTA swings only
+half the input range. The technique follows "A 1.0-V 10-b 30-MS/s 3.4-mW rail-to-rail pipelined
+ADC using a new front-end MDAC" (Gotoh, Ando, Iwata), section 2. A serial test port lets a
+production tester force the decisions, freeze the hold and read the residue at two test pins.
+
+Every block is hand-written SPICE on nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1, and
+the test controller is SystemVerilog synthesised to sky130_fd_sc_hd. Nothing is drawn yet, so
+every figure below comes from the schematic with estimated wire loads.
+
+## 1. Block diagram
+
+```
+             vrefp vrefn                                    ibias
+               |     |                                        |
+ vinp ---+--[bsw]--+ C_S, C_1 --+-- sump --+   +------------+ havris_bias
+ vinn ---|--[bsw]--+ C_H (x2)   +-- sumn --+---| havris_ota |--- vop, von --> next stage
+         |          havris_capdac  ^  flip  |   | SC CMFB    |        |
+         |                         +--------|---+------------+    [bsw] test gates --> tp_p, tp_n
+         +--[bsw]-- bank --> havris_comp x3 --> DO K1 K2 --> havris_decode --> reference switches
+                                                                   |         --> dout[2:0]
+ clk, rst_n --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
+ tck tdi tcs --> havris_ctrl (kit cells) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
+```
+
+The stage computes VO = 2 VIN - K VR with VR = vrefp - vrefn = 1.2 V and K in {-1.5, -0.5,
++0.5, +1.5}, set by comparators at 0 and +-VR/2. Per side, C_S = C_1 = 200 fF and C_H = 100 fF
+(unit 100 fF MIM). C_S and C_1 sample the input for a quarter period, the comparators decide in
+the next quarter, and in the half-period hold C_1 flips to the output while C_S and C_H go to
+the references. C_H gives the half steps of K.
+
+## 2. Results
+
+The table below gives each row of the specification with its figure at each corner. Every
+figure comes from `signoff run signoff/havris.toml` on the schematic netlists (top/havris_core.spice
+or top/havris_mdac.spice with the cells of cells/), at the commit that carries this file. Rows
+still open stand in `signoff/pending` with their reason.
+
+RESULTS_TABLE
+
+## 3. Use
+
+`signoff` is a required tool: it is the project's sign-off, and its last line decides. Only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
+
+The stage at typical, printing its residue, settling, THD and power figures:
+
+```
+make typical
+```
+
+The tests: the controller netlist is built from source, the measurement tests run under pytest,
+every configuration in signoff/ is signed off, and the pending list is printed. This is what CI
+runs (`.ci/run`, which also installs what it needs).
+
+```
+make check
+```
+
+Block benches outside CI run with `signoff sim signoff/havris.toml BENCH --corner CORNER`
+(ota_ac, ota_op, bsw_ron, bsw_track, bsw_stress, capdac_ron, decode, comp, clkgen, settled).
+
+## 4. Ports
+
+The macro havris_mdac has the following ports.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.4 to 1.6 V | analog and controller supply |
+| vinp, vinn | in | 0.75 +- 0.6 V | differential input, 2.4 Vpp |
+| vrefp, vrefn | in | 1.35 V, 0.15 V | references, VR = 1.2 V |
+| ibias | in | 10 uA into the pin | OTA bias |
+| clk | in | CMOS, 20 MHz | master clock; the stage converts at clk / 2 |
+| rst_n | in | CMOS | resets the phase divider and the controller |
+| vop, von | out | 0.75 +- 0.3 V | residue, read at the fall of ph_hold |
+| dout[2:0] | out | CMOS | {K1, DO, K2}, valid through the hold |
+| ph_hold | out | CMOS | hold phase; falls at least 2 ns before the residue changes |
+| tck, tdi, tcs | in | CMOS | serial test port: shift on tck rising while tcs is low, update on tcs rising |
+| tdo | out | CMOS | read-back of the shift register |
+| tp_p, tp_n | out | analog | residue through bootstrapped test gates |
+
+The test word is six bits, shifted first bit first.
+
+| bit | name | function |
+|---|---|---|
+| 5 | force_en | the forced code replaces the comparators' decisions |
+| 4 | fdo | forced DO |
+| 3 | fk1 | forced K1 |
+| 2 | fk2 | forced K2 |
+| 1 | freeze | holds ph_h high once the current hold has begun |
+| 0 | tp_en | connects vop and von to tp_p and tp_n |
+
+A tester reads a frozen hold within 1 ms of the freeze (the read window). The droop of the boosted
+switch gates and the drift of the floating summing and CMFB nodes over that window are not yet
+verified by a project bench; both stand in `signoff/pending` (review_r10, review_s2).
+
+## 5. Blocks
+
+Each leaf is one subcircuit a file in cells/.
+
+| cell | function |
+|---|---|
+| havris_bsw | gate-bootstrapped nfet_01v8_lvt switch, size parameter w; 13 instances |
+| havris_capdac | C_S, C_1, C_H of both sides, sampling and flip switches, reference switches, top-plate reset |
+| havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB, output short |
+| havris_bias | bias from the ibias pin |
+| havris_comp | switched-capacitor dynamic-latch comparator, threshold set by wiring |
+| havris_decode | s1 and s2 from the decisions or the forced code, reference switch drivers, dout |
+| havris_clkgen | divide-by-2, non-overlapping phases, ph_hold, freeze |
+| havris_ctrl | rtl/havris_ctrl.sv, synthesised by `make ctrl` to build/ctrl/havris_ctrl.spice |
+
+The design review of the plan and its coverage are in doc/design_review.rst, and each design
+failure met on the way has a note in doc/notes/.
