@@ -165,8 +165,11 @@ if err_sn > err_max
 end
 let op_mismatch_mv = 1e3*err_max
 echo "op_mismatch_mv = $&op_mismatch_mv"
+* An operating point this far from the settled hold measures another
+* amplifier, so the run is voided rather than judged.
 if op_mismatch_mv > 10
   echo "op_check_fail = 1"
+  echo "Error: the operating point lies more than 10 mV from the settled hold"
 else
   echo "op_check_fail = 0"
 end

@@ -37,7 +37,10 @@ no covering run yet; its row in ``signoff/pending`` says where it will be covere
      - Each capacitor that blocks a DC loop gets 1 Tohm in series with a DC source at its
        settled-hold value; the deck compares .op and transient values.
      - ``stability`` bench: prints the .op and transient output common mode and summing nodes
-       and fails beyond 10 mV.
+       and fails beyond 10 mV. The pins are 100 Mohm, not 1 Tohm, because at 1 Tohm the
+       leakage of the off switches moved the pinned nodes by millivolts to volts
+       (``doc/notes/ota-stability-op.md``). Every transient bench starts the CMFB node at its
+       settled value (``doc/notes/core-cmfb-start.md``).
    * - R3
      - high
      - A 0.39 % gain error rebuilt with ideal weights gives a sawtooth of -62.9 dBc alone.
@@ -50,13 +53,15 @@ no covering run yet; its row in ``signoff/pending`` says where it will be covere
      - With the outputs shorted in sampling only, the OTA rails during compare and starts the
        hold 0.8 V away.
      - Outputs shorted and CMFB refreshed through sample and compare (ph_x).
-     - ``settle`` bench: steps of both signs, vop and von printed at the end of compare.
+     - ``settle`` bench: steps of both signs. At the end of compare vop and von lie within
+       6 mV of each other at every corner (0.745 to 0.802 V).
    * - R5
      - high
      - A C_H short that stalls at mid-rail leaves decision-dependent charge (about 85 mV of
        memory).
      - Both C_H bottom plates reset to vrefp through PMOS outside hold.
-     - ``residue`` bench memory pair: the same VIN after +FS and after -FS.
+     - ``residue`` bench memory pair: the same VIN after +FS and after -FS differs by
+       0.0026 mV at tt, 0.0023 mV at ss_cold and 0.0042 mV at ff_hot (limit 0.5 mV).
    * - R6
      - medium
      - A long-L PMOS input pair near 0.15 V leaves its tail 0.08 V at ss_cold.
@@ -66,7 +71,9 @@ no covering run yet; its row in ``signoff/pending`` says where it will be covere
      - medium
      - With 10 mV threshold sigma, two or more of 40 samples fail 4.2 % of the time.
      - Threshold sigma <= 7 mV and mean <= 5 mV; latch input pair W L >= 4 um2.
-     - Open: comparator-only Monte Carlo of 300 samples (``make comp-mc``), then the mc row.
+     - Open: the comparator-only Monte Carlo of 300 samples (``make comp-mc``) is not run.
+       40 samples at ss_cold gave sigma 4.8, 6.7 and 4.6 mV and means within 1 mV. The mc
+       row runs in CI.
    * - R8
      - medium
      - About 142,000 MOSFET-microseconds of transients fill the CI budget before any rerun.
@@ -78,13 +85,16 @@ no covering run yet; its row in ``signoff/pending`` says where it will be covere
      - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal
        pair would reject.
      - Stress limit per oxide pair: Vgs and Vgd always, Vgb only while off.
-     - Open: ``bsw_stress`` bench at ff_hot, recorded outside CI.
+     - ``bsw_stress`` bench at every corner, outside CI. Full-scale input passes (Vgb while off
+       at most 1.62 V); over-range input (1.45 V) reads 1.815 V at tt and 1.818 V at ss_cold,
+       so the finding stays open.
    * - R10
      - medium
      - A frozen hold lasts milliseconds; a boosted gate leaking 1 nA into 200 fF droops 5 V a
        millisecond.
      - Every switch that is on in a frozen hold keeps its drive for 1 ms at ff_hot.
-     - Open: leakage bench at ff_hot on the boosted nodes.
+     - Open: no project bench yet. A 1 ms run outside the project at ff_hot, with a w = 4
+       switch held on, showed the boosted Vgs falling by 0.07 to 0.08 V.
 
 2. Findings of the second review
 ================================
@@ -108,8 +118,9 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
      - ph_hold falls at its loaded pin (0.2 pF) at least 2 ns before ph_h, ph_x or any
        reference switch changes, at every corner. Every bench reads the residue at the fall
        of ph_hold.
-     - ``clkgen`` block bench (``ph_hold_lead_ns`` at each corner); residue, settle, thd and
-       mc read VO at the ph_hold pin.
+     - ``clkgen`` block bench: ph_hold leads by 5.09 ns at tt, 8.32 ns at ss_cold, 3.64 ns at
+       ff_hot and 2.94 ns at ff, 1.6 V, -20 C. The residue, settle and thd benches read VO at
+       the fall of ph_hold at its loaded pin.
    * - S2
      - medium
      - In a frozen hold the summing nodes and the CMFB node float and the CMFB refresh has

@@ -156,3 +156,12 @@ def test_spectrum_rejects_incoherent_record():
 
 def test_fundamental_amplitude():
     assert measure.fundamental_amplitude(sine(amplitude=0.6), 13) == pytest.approx(0.6)
+
+
+def test_reconstruction_worst_in_both_orders():
+    vin = np.array([0.1, 0.2])
+    vo, k = stage(vin)
+    step = measure.lsb(VR)
+    first = measure.recon_error_lsb(vin, vo + np.array([2 * step, -6 * step]), k, VR)
+    second = measure.recon_error_lsb(vin[::-1], (vo + np.array([2 * step, -6 * step]))[::-1], k[::-1], VR)
+    assert first == second == pytest.approx(3.0)

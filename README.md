@@ -21,7 +21,7 @@ every figure below comes from the schematic with estimated wire loads.
  vinn ---|--[bsw]--+ C_H (x2)   +-- sumn --+---| havris_ota |--- vop, von --> next stage
          |          havris_capdac  ^  flip  |   | SC CMFB    |        |
          |                         +--------|---+------------+    [bsw] test gates --> tp_p, tp_n
-         +--[bsw]-- bank --> havris_comp x3 --> DO K1 K2 --> havris_decode --> reference switches
+         +--[bsw]x3 ------> havris_comp x3 --> DO K1 K2 --> havris_decode --> reference switches
                                                                    |         --> dout[2:0]
  clk, rst_n --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
  tck tdi tcs --> havris_ctrl (kit cells) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
@@ -104,7 +104,7 @@ Each leaf is one subcircuit a file in cells/.
 
 | cell | function |
 |---|---|
-| havris_bsw | gate-bootstrapped nfet_01v8_lvt switch, size parameter w; 13 instances |
+| havris_bsw | gate-bootstrapped nfet_01v8_lvt switch, size parameter w; 17 instances |
 | havris_capdac | C_S, C_1, C_H of both sides, sampling and flip switches, reference switches, top-plate reset |
 | havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB, output short |
 | havris_bias | bias from the ibias pin |
