@@ -72,14 +72,18 @@ no covering run yet; its row in ``signoff/pending`` says where it will be covere
      - With 10 mV threshold sigma, two or more of 40 samples fail 4.2 % of the time.
      - Threshold sigma <= 7 mV and mean <= 5 mV; latch input pair W L >= 4 um2.
      - Open: the comparator-only Monte Carlo of 300 samples (``make comp-mc``) is not run.
-       40 samples at ss_cold gave sigma 4.8, 6.7 and 4.6 mV and means within 1 mV. The mc
-       row runs in CI.
+       The mc row in CI (40 samples of the whole core at ss_cold) passed 40 of 40, with
+       threshold sigmas of 5.5, 6.5 and 7.3 mV; the last is over the 7 mV budget.
    * - R8
      - medium
      - About 142,000 MOSFET-microseconds of transients fill the CI budget before any rerun.
      - Budget CI in core-seconds; mc <= 2.5 us a sample; testmode steps both codes in one
        frozen hold.
-     - CI prints its wall time and each bench's time (``tools/bench_times.py``).
+     - CI prints its wall time and each bench's time (``tools/bench_times.py``). The CI run
+       of commit 3074b4f took 79 min on 8 cores and 9.3 core-hours: mc 4.9 h (40 samples of
+       2.36 us, about 7.4 min each), startup 1.3 h, testmode 1.1 h, thd 1.1 h, residue 0.7 h.
+       The 30 min aim is missed; the comparator's need for ``trtol=1`` and the macro benches
+       with the controller's kit cells cost most.
    * - R9
      - medium
      - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal

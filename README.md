@@ -35,12 +35,43 @@ the references. C_H gives the half steps of K.
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure at each corner. Every
-figure comes from `signoff run signoff/havris.toml` on the schematic netlists (top/havris_core.spice
-or top/havris_mdac.spice with the cells of cells/), at the commit that carries this file. Rows
-still open stand in `signoff/pending` with their reason.
+The table below gives each row of the specification with its figure at each corner. Rows still
+open stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+The figures come from the CI run of commit 3074b4f (`bash .ci/run` in a clean clone, 79 min
+on 8 cores), which ran `signoff run signoff/havris.toml` on the schematic netlists: the cells of
+cells/ under top/havris_core.spice, or top/havris_mdac.spice with the synthesised controller for
+testmode and startup. No circuit has changed since that commit. The corners are tt (1.5 V,
+27 C), ss_cold (ss, 1.4 V, -20 C, high R and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| residue_gain (V/V) | 1.992 to 2.008 | 1.9978 | 1.9975 | 1.9975 | met |
+| settling (mV) | <= 1.0 | 0.0026 | 0.019 | 0.016 | met |
+| thd (dBc) | <= -62 | -73.4 | -72.3 | -72.3 | met |
+| function_tt (LSB) | <= 2.0 | 0.14 | | | met |
+| function (LSB) | <= 2.0 | 0.14 | 0.17 | 0.16 | met |
+| mc_yield, 40 samples | >= 0.975 | | 1.0 (40 of 40) | | met |
+| testmode (%) | <= 0.5 | 27.2 | 44.1 | 19.1 | not met, pending |
+| power (mW) | <= 1.0 | 0.336 | | | met |
+| power_stretch (mW) | <= 0.6 | 0.336 | | | met (stretch) |
+| hold_loop_stability (deg) | >= 60 | 75.2 | 74.7 | 75.8 | met |
+| cm_loop_stability (deg) | >= 45 | 91.0 | 87.9 | 92.8 | met |
+| startup (us) | <= 2.0 | 0.81 | 1.01 | 0.61 | met |
+| model_sndr, model_sndr_stretch, model_gain_agreement | | | | | model not built, pending |
+| ctrl_bench, ctrl_reset, ctrl_routing, ctrl_slack_slow, ctrl_slack_fast | | | | | not built, pending |
+
+In the mc run the thresholds at ss_cold had a mean of -0.6, +0.6 and -0.6 mV and a sigma of 5.5,
+6.5 and 7.3 mV (0, +VR/2 and -VR/2), and the residue stayed within 0.611 V of zero at full scale
+and 40 mV either side of each threshold. The testmode miss comes from the 10 pF tester load on
+the test pins: it slows the frozen hold loop, so the reads 300 ns after each code update are not
+settled. Every other row is met at every corner on the schematic.
+
+The blocks were measured by their own benches (`signoff sim`, outside CI). The OTA has 67.1 dB
+of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at ss_cold, the flip
+switch 304 Ohm at 1.2 V and ss_cold, and the sampling switch tracks a 2.4 Vpp 2 MHz sine at
+-131.7 dBc THD at ss_cold. ph_hold falls at least 2.94 ns before the hold ends (ff, 1.6 V,
+-20 C). These figures, with the benches that made them, are in doc/blocks.md.
 
 ## 3. Use
 

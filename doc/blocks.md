@@ -1,0 +1,57 @@
+# Havris block results
+
+## 1. Method
+
+Each figure below was printed by a block bench run through the sign-off tool on the schematic,
+with `signoff sim signoff/havris.toml BENCH --corner CORNER` (ota_op with `--schematic`). These
+runs are outside CI and were made once while the blocks were designed; the cells have changed
+since only where noted.
+
+## 2. OTA and bias (ota_ac, ota_op)
+
+The table gives the open-loop figures of havris_ota with havris_bias.
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| A0 at mid swing (dB) | 72.7 | 70.5 | 72.6 | |
+| A0, each output at 0.75 +- 0.3 V (dB) | 70.3 | 67.1 | 70.1 | >= 66 |
+| GBW into 0.75 pF (MHz) | 120.1 | 121.1 | 113.9 | >= 110 |
+| CM loop phase margin (deg) | 82.6 | 79.6 | 84.5 | >= 50 |
+| power, OTA, bias and ibias (mW) | 0.274 | 0.245 | 0.302 | <= 0.40 |
+| least Vds - Vdsat over the swing (V) | 0.085 | 0.052 | 0.059 | >= 0.050 |
+
+These runs had the CMFB switches at w = 1. They are w = 2 now, which the stability bench (in CI)
+covers. The headroom table at ss_cold is in `doc/notes/ota-headroom.md`.
+
+## 3. Switches (bsw_ron, bsw_track, bsw_stress, capdac_ron)
+
+The switch widths in use are w = 10 (sampling), w = 4 (flip, output short, comparator inputs)
+and w = 2 (CMFB, test gates). On-resistances are in `doc/notes/bsw-ron.md`.
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| sampling switch tracking THD, 2.4 Vpp at 2 MHz into 200 fF (dBc) | -131.8 | -131.7 | -135.2 | <= -72 |
+| worst reference switch Ron x C (ns) | 0.214 | 0.298 | 0.156 | <= 0.5 |
+| main switch Vgb while off, full-scale input (V) | 1.48 | 1.52 | 1.62 | <= 1.8 |
+| main switch Vgb while off, over-range input 1.45 V (V) | 1.815 | 1.818 | 1.79 | <= 1.8 |
+| decode errors over all codes and force states | 0 | 0 | 0 | 0 |
+
+The tracking bench holds the switch on, so it leaves out charge injection and the sampling
+instant. The over-range stress is over its limit at tt and ss_cold and stays open.
+
+## 4. Comparator and clock generator (comp, clkgen)
+
+The comparator bench gives each comparator its own input switches, as the core now does.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| thresholds 0, +VR/2, -VR/2 from ideal (mV) | 0.25, 0.25, -0.25 | 0.25, -0.25, 0.25 | -0.25, 1.75, -1.75 |
+| decision time from the strobe (ns) | 0.85 | 1.36 | 0.60 |
+| least non-overlap gap (ns) | 0.680 | 0.932 | 0.495 |
+| largest non-overlap gap (ns) | 0.916 | 1.419 | 0.664 |
+| ph_hold lead on the end of hold (ns) | 5.09 | 8.32 | 3.64 |
+| clock generator power with its loads (mW) | 0.032 | 0.027 | 0.038 |
+
+At ff, 1.6 V, -20 C (`--at temp=-20`) the ph_hold lead is 2.94 ns and the least gap 0.499 ns.
+A 40-sample mismatch run of the comparator bench at ss_cold (`--samples 40`) gave threshold
+sigmas of 4.8, 6.7 and 4.6 mV with means within 1 mV. The 300-sample run is not made.
