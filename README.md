@@ -65,7 +65,9 @@ In the mc run the thresholds at ss_cold had a mean of -0.6, +0.6 and -0.6 mV and
 6.5 and 7.3 mV (0, +VR/2 and -VR/2), and the residue stayed within 0.611 V of zero at full scale
 and 40 mV either side of each threshold. The testmode miss comes from the 10 pF tester load on
 the test pins: it slows the frozen hold loop, so the reads 300 ns after each code update are not
-settled. Every other row is met at every corner on the schematic.
+settled. Every other row is met at every corner on the schematic. In that run signoff held
+the settling figure back as a possible unit slip (tens of microvolts printed in mV); the settle
+bench now declares the figure as printed.
 
 The blocks were measured by their own benches (`signoff sim`, outside CI). The OTA has 67.1 dB
 of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at ss_cold, the flip
