@@ -63,12 +63,14 @@ clean:
 
 check: ctrl
 	$(PYTHON) -m pytest -q tests
+	failed=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    start=$$(date +%s); status=0; \
 	    signoff run $$config || status=$$?; \
 	    $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml)/report.json; \
 	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
-	@echo "== Pending (signoff/pending) =="
-	@cat signoff/pending
+	    [ $$status -eq 0 ] || failed=$$status; \
+	done; \
+	echo "== Pending (signoff/pending) =="; \
+	cat signoff/pending; \
+	exit $$failed
