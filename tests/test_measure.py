@@ -162,6 +162,8 @@ def test_reconstruction_worst_in_both_orders():
     vin = np.array([0.1, 0.2])
     vo, k = stage(vin)
     step = measure.lsb(VR)
-    first = measure.recon_error_lsb(vin, vo + np.array([2 * step, -6 * step]), k, VR)
-    second = measure.recon_error_lsb(vin[::-1], (vo + np.array([2 * step, -6 * step]))[::-1], k[::-1], VR)
+    # 1 LSB and -3 LSB of reconstruction error, the worst last and then first
+    off = vo + np.array([2 * step, -6 * step])
+    first = measure.recon_error_lsb(vin, off, k, VR)
+    second = measure.recon_error_lsb(vin[::-1], off[::-1], k[::-1], VR)
     assert first == second == pytest.approx(3.0)
