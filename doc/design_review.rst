@@ -12,7 +12,9 @@ Havris design review findings
 The plan was reviewed before design by readers who had no part in it, working concrete cases
 at the worst corner by hand. The table lists each finding with its failing case, its severity,
 the fix taken and the test or run that covers it in this project. A finding marked *open* has
-no covering run yet; its row in ``signoff/pending`` says where it will be covered.
+no covering run yet; its row in ``signoff/pending`` says where it will be covered. Figures in
+the last column come from the CI run of commit 3074b4f on the schematic netlists or, where a
+block bench is named, from that bench run once with ``signoff sim`` on the schematic.
 
 .. list-table::
    :header-rows: 1
