@@ -82,11 +82,27 @@ xmn_hrawb    hraw_s1   a_d       vss       vss  sky130_fd_pr__nfet_01v8    w=0.8
 xmp_hrawa    hold_raw  a         vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
 xmp_hrawb    hold_raw  a_d       vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
 xmn_hrsta    hold_rawb hold_raw  hrst_s1   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
-xmn_hrstb    hrst_s1   rst_n     vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
+xmn_hrstb    hrst_s1   run       vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
 xmp_hrsta    hold_rawb hold_raw  vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
-xmp_hrstb    hold_rawb rst_n     vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
+xmp_hrstb    hold_rawb run       vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
 xmn_hreq     hold_req  hold_rawb vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
 xmp_hreq     hold_req  hold_rawb vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ minimum
+
+* ============================================================================
+* First hold after reset
+* ============================================================================
+* The divider resets into the hold cycle, so a hold would start at the release
+* of rst_n, cut short, on capacitors that never sampled, with the hold tail
+* adding a runt at the next edge too. The hold and ph_hold wait instead for
+* the first compare phase, which comes after a whole sample phase.
+xmn_runa     run       rst       vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmn_runb     run       runb      vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmp_runa     run_s1    rst       vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_runb     run       runb      run_s1    vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmn_runba    runb      ph_c      vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmn_runbb    runb      run       vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmp_runba    runb_s1   ph_c      vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_runbb    runb      run       runb_s1   vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
 
 * ============================================================================
 * Hold phase
@@ -208,9 +224,9 @@ xmp_lbdrv    ph_lb     lb2       vdd       vdd  sky130_fd_pr__pfet_01v8    w=2  
 * Hold output
 * ============================================================================
 xmn_hoa      ho1       a         vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
-xmn_hob      ho1       rst       vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
+xmn_hob      ho1       runb      vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
 xmp_hoa      ho1       a         ho_s1     vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ two in series
-xmp_hob      ho_s1     rst       vdd       vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ two in series
+xmp_hob      ho_s1     runb      vdd       vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ two in series
 xmn_ho2      ho2       ho1       vss       vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ fans out to the pin driver
 xmp_ho2      ho2       ho1       vdd       vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for equal edges
 xmn_hodrv    ph_hold   ho2       vss       vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 0.2 pF pin, fast fall

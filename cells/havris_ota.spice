@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt havris_ota inp inn outp outn ph_h ph_hb ph_x ph_xb vrefp vrefn
-+ vbn vbp vbcn vbcp cm_sense cm_drive vdd vss
++ vbn vbp vbcn vbcp cm_sense cm_drive rst_n vdd vss
 
 * ============================================================================
 * Input pair and tail
@@ -41,7 +41,7 @@ xm10  srcn   vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=35    l=1    ad=
 * Output short
 * ============================================================================
 * equalizes 0.6 V across 0.5 pF well within ph_x
-xshort outp outn ph_x vdd vss havris_bsw w=4
+xshort outp outn ph_xs vdd vss havris_bsw w=4
 
 * ============================================================================
 * Switched-capacitor CMFB
@@ -68,6 +68,29 @@ xmxn  refc   ph_x     cm_sense vss sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad
 xmxp  refc   ph_xb    cm_sense vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xmbn  refc   ph_h     vbp    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xmbp  refc   ph_hb    vbp    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* ============================================================================
+* Reset preset
+* ============================================================================
+* While rst_n is low the outputs are parked on vrefp and vrefn and the CMFB
+* node on vbp. The refresh switches are on (ph_x) and the short is held off,
+* so the sense and refresh capacitors all start at their settled charge and
+* no bench needs an initial condition on the CMFB node.
+xmrip rst    rst_n    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmrin rst    rst_n    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmop  outp   rst_n    vrefp  vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmon  outn   rst      vrefn  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+* vbp sits near 0.25 V at ss_cold, where the lvt device alone passes it
+xmrn  cm_sense rst    vbp    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmrp  cm_sense rst_n  vbp    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* short enable, ph_x and rst_n
+xmsa  shb    ph_x     sh_s1  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmsb  sh_s1  rst_n    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmsc  shb    ph_x     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmsd  shb    rst_n    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmse  ph_xs  shb      vss    vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmsf  ph_xs  shb      vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.487  as=0.487  pd=3.94   ps=3.94
 
 * ============================================================================
 * wire load estimates

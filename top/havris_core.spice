@@ -24,7 +24,7 @@ xcap vinp vinn sump sumn vop von vrefp vrefn ph_s ph_se ph_seb ph_h
 * Amplifier and bias
 * The P-side summing node drives the inverting input, so C_1 closes the loop to vop.
 xota sumn sump vop von ph_h ph_hb ph_x ph_xb vrefp vrefn vbn vbp vbcn vbcp cmfb cmfb
-+ vdd vss havris_ota
++ rst_n vdd vss havris_ota
 xbias ibias vbn vbp vbcn vbcp vdd vss havris_bias
 
 * Comparator bank

@@ -28,7 +28,7 @@ vpxb  ph_xb 0 {vdd}
 * ============================================================================
 xbias ibias vbn vbp vbcn vbcp vdd vss havris_bias
 xdut  inp inn outp outn ph_h ph_hb ph_x ph_xb vrefp vrefn vbn vbp vbcn vbcp
-+     cmd cmd vdd vss havris_ota
++     cmd cmd vdd vdd vss havris_ota
 clp   outp 0 {cload}
 cln   outn 0 {cload}
 
