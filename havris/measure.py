@@ -86,6 +86,10 @@ def _spectrum(samples, cycles):
     if not 0 < cycles < count / 2 or np.gcd(int(cycles), count) != 1:
         raise MeasureError(f"{cycles} cycles in {count} samples is not a coherent prime record")
     power = np.abs(np.fft.rfft(samples)) ** 2
+    # A record of another frequency would read its own fundamental as a harmonic
+    largest = int(np.argmax(power[1:])) + 1
+    if largest != cycles:
+        raise MeasureError(f"the largest component is in bin {largest}, not in the fundamental's bin {cycles}")
     return power, count
 
 

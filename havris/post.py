@@ -26,7 +26,8 @@ class Corner:
     def __init__(self, environment):
         try:
             self.vdd = float(environment["SIGNOFF_VDD"])
-            self.vr = float(environment["SIGNOFF_VREFP"]) - float(environment["SIGNOFF_VREFN"])
+            self.vrefn = float(environment["SIGNOFF_VREFN"])
+            self.vr = float(environment["SIGNOFF_VREFP"]) - self.vrefn
         except KeyError as missing:
             raise waves.WaveError(f"the corner value {missing} is not set") from None
         except ValueError as error:
@@ -70,8 +71,8 @@ def residue(folder, corner):
     tag = np.rint(waves.at(table["time"], table["v(tag)"], pairs[:, 0] + 1e-9))
 
     used = np.isin(tag, (1, 2, 3))
-    if used.sum() < 40:
-        raise waves.WaveError(f"only {int(used.sum())} stair and threshold points were converted, 40 planned")
+    if used.sum() < 24:
+        raise waves.WaveError(f"only {int(used.sum())} stair and threshold points were converted, 24 planned")
     after_plus, after_minus = vo[tag == 5], vo[tag == 6]
     if after_plus.size != 1 or after_minus.size != 1:
         raise waves.WaveError("the memory pair is incomplete")
@@ -111,7 +112,7 @@ def settle(folder, corner):
 
 
 def thd(folder, corner, samples=64, cycles=13):
-    table = waves.read_table(folder / "thd.dat", ("v(vinp)", "v(vinn)", "v(xdut.ph_se)", VOP, VON, HOLD, *DOUT))
+    table = waves.read_table(folder / "thd.dat", ("v(vinp)", "v(vinn)", "v(xdut.ph_seb)", VOP, VON, HOLD, *DOUT))
     pairs = holds(table, corner.vdd)
     if len(pairs) < samples:
         raise waves.WaveError(f"{len(pairs)} holds, {samples} needed")
@@ -119,10 +120,11 @@ def thd(folder, corner, samples=64, cycles=13):
     _, vo, k = conversions(table, corner, pairs)
     rebuilt = measure.reconstruct(vo, k, corner.vr)
 
-    # Input at the sampling instant, the fall of ph_se before each hold
+    # Input at the sampling instant. The top-plate reset opens as ph_seb rises,
+    # which comes ahead of the fall of ph_se by the driver delay.
     time = table["time"]
-    falls = waves.crossings(time, table["v(xdut.ph_se)"], corner.vdd / 2, rising=False)
-    instants = np.array([falls[falls < start][-1] for start in pairs[:, 0]])
+    rises = waves.crossings(time, table["v(xdut.ph_seb)"], corner.vdd / 2, rising=True)
+    instants = np.array([rises[rises < start][-1] for start in pairs[:, 0]])
     vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), instants)
     return {
         "thd_dbc": measure.thd_dbc(rebuilt, cycles),
@@ -132,27 +134,94 @@ def thd(folder, corner, samples=64, cycles=13):
     }
 
 
-def startup(folder, corner):
-    table = waves.read_table(folder / "startup.dat", ("v(vdd)", VOP, VON, HOLD))
+# Conversions of the mc bench: a window 30 mV either side of 0, +VR/2 and -VR/2
+# (the DOUT column of the comparator that decides there), then +-FS and 40 mV
+# either side of each threshold for the residue range.
+MC_WINDOW = 0.03
+MC_EDGE = 0.04
+MC_COMPARATORS = ((0.0, 1), (0.5, 0), (-0.5, 2))
+
+
+def mc_plan(vr):
+    window = [threshold * vr + side * MC_WINDOW for threshold, _ in MC_COMPARATORS for side in (1, -1)]
+    edges = [threshold * vr + side * MC_EDGE for threshold, _ in MC_COMPARATORS for side in (1, -1)]
+    return np.array(window + [vr, -vr] + edges)
+
+
+def mc(folder, corner):
+    table = waves.read_table(folder / "mc.dat", ("v(vinp)", "v(vinn)", VOP, VON, HOLD, *DOUT))
+    plan = mc_plan(corner.vr)
+    # A hold cut short by the reset may come first
+    pairs = holds(table, corner.vdd)
+    if len(pairs) not in (plan.size, plan.size + 1):
+        raise waves.WaveError(f"{len(pairs)} holds, {plan.size} planned")
+    pairs = pairs[-plan.size:]
+    time = table["time"]
+    vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), pairs[:, 0])
+    if np.max(np.abs(vin - plan)) > 2e-3:
+        raise waves.WaveError("the sampled inputs do not follow the plan of the mc bench")
+    bits = [measure.bits_of(waves.at(time, table[name], pairs[:, 1]), corner.vdd) for name in DOUT]
+
+    wrong = 0
+    for index, (_, column) in enumerate(MC_COMPARATORS):
+        above, below = bits[column][2 * index], bits[column][2 * index + 1]
+        wrong += int(not above) + int(below)
+
+    window_count = 2 * len(MC_COMPARATORS)
+    vo = waves.at(time, waves.differential(table, VOP, VON), pairs[window_count:, 1])
+    peak = float(np.max(np.abs(vo)))
+    return {
+        "pass": int(wrong == 0 and peak <= 5 / 8 * corner.vr),
+        "decisions_wrong": wrong,
+        "residue_peak_v": peak,
+        "residue_fs_pos_v": vo[0],
+        "residue_fs_neg_v": vo[1],
+    }
+
+
+def startup(folder, corner, tolerance=1e-3, ideal_within=5e-3, cm_within=0.05):
+    table = waves.read_table(folder / "startup.dat", ("v(vdd)", "v(rst_n)", "v(vinp)", "v(vinn)", VOP, VON, HOLD))
     time = table["time"]
     ramp = waves.crossings(time, table["v(vdd)"], 0.9 * corner.vdd, rising=True)
-    if not ramp.size:
-        raise waves.WaveError("vdd never reaches 90 %")
+    release = waves.crossings(time, table["v(rst_n)"], corner.vdd / 2, rising=True)
+    if not ramp.size or not release.size:
+        raise waves.WaveError("vdd never reaches 90 %, or rst_n is never released")
     pairs = holds(table, corner.vdd)
+    pairs = pairs[pairs[:, 0] > release[-1]]
+    vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), pairs[:, 0])
     vo = waves.at(time, waves.differential(table, VOP, VON), pairs[:, 1])
-    if len(vo) < 4:
-        raise waves.WaveError("fewer than four holds after start-up")
-    final = vo[-1]
-    off = np.abs(vo - final) > 1e-3
-    last_bad = np.nonzero(off)[0]
-    # Valid from the hold after the last one that was off
-    valid = pairs[last_bad[-1] + 1, 1] if last_bad.size else pairs[0, 1]
-    if last_bad.size and last_bad[-1] + 1 >= len(vo) - 1:
-        raise waves.WaveError("the residue is not settled by the end of the run")
-    return {"valid_after_us": (valid - ramp[0]) * 1e6, "settled_v": final}
+    cm = waves.at(time, (table[VOP] + table[VON]) / 2, pairs[-1:, 1])[0] if len(pairs) else 0.0
+
+    # Every input level must take its own code, and each is judged against
+    # the last residue it gave
+    levels = np.unique(np.round(vin, 3))
+    codes = np.unique(measure.ideal_k(levels, corner.vr))
+    if len(vo) < 8 or codes.size < 2:
+        raise waves.WaveError(f"{len(vo)} holds after reset over {codes.size} codes; 8 holds and 2 codes needed")
+    settled = np.empty_like(vo)
+    for level in levels:
+        same = np.round(vin, 3) == level
+        settled[same] = vo[same][-1]
+    ideal = 2 * vin - measure.ideal_k(vin, corner.vr) * corner.vr
+    ideal_error = float(np.max(np.abs(settled - ideal)))
+    target_cm = corner.vr / 2 + corner.vrefn
+    if ideal_error > ideal_within or abs(cm - target_cm) > cm_within:
+        raise measure.MeasureError(f"the stage settles {ideal_error * 1e3:.1f} mV from the ideal residue "
+                                   f"with its output common mode at {cm:.3f} V, so it does not work")
+
+    off = np.nonzero(np.abs(vo - settled) > tolerance)[0]
+    first = off[-1] + 1 if off.size else 0
+    if len(vo) - first < 4:
+        raise waves.WaveError("the residue is not settled for four holds before the end of the run")
+    return {
+        "valid_after_us": (pairs[first, 1] - ramp[0]) * 1e6,
+        "conversions_to_valid": first + 1,
+        "ideal_error_mv": ideal_error * 1e3,
+        "output_cm_v": cm,
+    }
 
 
-BENCHES = {"residue": residue, "settle": settle, "thd": thd, "startup": startup}
+BENCHES = {"residue": residue, "settle": settle, "thd": thd, "mc": mc, "startup": startup}
 
 
 def main(arguments=None, environment=None):

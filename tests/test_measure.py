@@ -154,6 +154,13 @@ def test_spectrum_rejects_incoherent_record():
         measure.thd_dbc([0.0] * 4, 1)
 
 
+def test_spectrum_rejects_fundamental_in_another_bin():
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(sine(cycles=29), 13)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(sine(cycles=29), 13)
+
+
 def test_fundamental_amplitude():
     assert measure.fundamental_amplitude(sine(amplitude=0.6), 13) == pytest.approx(0.6)
 

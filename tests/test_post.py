@@ -58,11 +58,11 @@ def schedule(levels, step=0.5e-9, gain=2.0, hold_scale=None, frozen=()):
 
 
 def residue_table(folder, gain=2.0, swap_dout=False):
-    stair = list(np.linspace(-VR, VR, 32))
+    stair = list(np.linspace(-VR, VR, 16))
     points = [-0.61, -0.59, -0.01, 0.01, 0.59, 0.61, -0.3, 0.3]
     memory = [VR, 0.3, -VR, 0.3]
     levels = [0.3] * 3 + stair + points + memory
-    tags = [0] * 3 + [1] * 32 + [2] * 6 + [3] * 2 + [4, 5, 4, 6]
+    tags = [0] * 3 + [1] * 16 + [2] * 6 + [3] * 2 + [4, 5, 4, 6]
     time, vin, vo, hold, code, number = schedule(levels, gain=gain)
     tag = np.array(tags, dtype=float)[number.astype(int)]
     if swap_dout:
@@ -151,14 +151,14 @@ def test_settle_needs_frozen_holds(tmp_path):
 
 # == thd =====================================================================
 
-def thd_table(folder, gain):
-    count, cycles = 72, 13
+def thd_table(folder, gain, cycles=13):
+    count = 72
     levels = VR * np.sin(2 * np.pi * cycles * np.arange(count) / 64 + 0.3)
     time, vin, vo, hold, code, number = schedule(list(levels), gain=gain)
-    # Sampling instant: a falling edge of ph_se 10 ns before each hold
-    phase_se = np.where((time % TCONV) < TCONV / 2 - 10e-9, VDD, 0.0)
+    # Sampling instant: a rising edge of ph_seb 10 ns before each hold
+    phase_seb = np.where((time % TCONV) < TCONV / 2 - 10e-9, 0.0, VDD)
     write(folder / "thd.dat", {"time": time, "v(vinp)": VICM + vin / 2, "v(vinn)": VICM - vin / 2,
-                               "v(xdut.ph_se)": phase_se, "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2,
+                               "v(xdut.ph_seb)": phase_seb, "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2,
                                "v(ph_hold)": hold, "v(dout2)": code[0], "v(dout1)": code[1], "v(dout0)": code[2]})
 
 
@@ -174,16 +174,115 @@ def test_thd_of_ideal_stage_is_low(tmp_path):
     assert post.thd(tmp_path, post.Corner(ENVIRONMENT))["thd_dbc"] < -100
 
 
+def test_thd_of_another_frequency_fails(tmp_path):
+    # 29 cycles in the record where 13 are expected
+    thd_table(tmp_path, gain=2.0, cycles=29)
+    with pytest.raises(measure.MeasureError):
+        post.thd(tmp_path, post.Corner(ENVIRONMENT))
+    assert post.main(["thd", str(tmp_path)], ENVIRONMENT) == 1
+
+
+# == mc ======================================================================
+
+def mc_table(folder, gain=2.0, flip=None, levels=None):
+    levels = post.mc_plan(VR) if levels is None else levels
+    time, vin, vo, hold, code, number = schedule(list(levels), gain=gain)
+    if flip is not None:
+        # One comparator decides the other way in one conversion
+        column, conversion = flip
+        inside = np.nonzero(number == conversion)[0]
+        last = inside[np.nonzero(np.diff(inside) > 1)[0][0]] if np.any(np.diff(inside) > 1) else inside[-1]
+        span = slice(inside[0] + 20, last + 20)
+        code[column, span] = VDD - code[column, span]
+    write(folder / "mc.dat", {"time": time, "v(vinp)": VICM + vin / 2, "v(vinn)": VICM - vin / 2,
+                              "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2, "v(ph_hold)": hold,
+                              "v(dout2)": code[0], "v(dout1)": code[1], "v(dout0)": code[2]})
+
+
+def test_mc_ideal_stage_passes(tmp_path):
+    mc_table(tmp_path)
+    figures = post.mc(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["pass"] == 1 and figures["decisions_wrong"] == 0
+    assert figures["residue_fs_pos_v"] == pytest.approx(VR / 2, abs=1e-3)
+    assert figures["residue_fs_neg_v"] == pytest.approx(-VR / 2, abs=1e-3)
+
+
+@pytest.mark.parametrize("column, conversion", [(1, 0), (1, 1), (0, 2), (0, 3), (2, 4), (2, 5)])
+def test_mc_wrong_decision_fails(tmp_path, column, conversion):
+    mc_table(tmp_path, flip=(column, conversion))
+    figures = post.mc(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["pass"] == 0 and figures["decisions_wrong"] == 1
+
+
+def test_mc_decision_of_another_comparator_is_not_judged(tmp_path):
+    # K2 is not the comparator that decides 30 mV about zero
+    mc_table(tmp_path, flip=(2, 0))
+    assert post.mc(tmp_path, post.Corner(ENVIRONMENT))["pass"] == 1
+
+
+def test_mc_residue_out_of_range_fails(tmp_path):
+    # 1.3 times the gain puts the full-scale residue at 0.78 V, over 5/8 VR
+    mc_table(tmp_path, gain=2.6)
+    figures = post.mc(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["decisions_wrong"] == 0
+    assert figures["residue_peak_v"] == pytest.approx(0.78, abs=1e-3)
+    assert figures["pass"] == 0
+
+
+def test_mc_other_plan_fails(tmp_path):
+    mc_table(tmp_path, levels=post.mc_plan(VR)[::-1])
+    with pytest.raises(waves.WaveError):
+        post.mc(tmp_path, post.Corner(ENVIRONMENT))
+
+
+def test_mc_missing_holds_fail(tmp_path):
+    mc_table(tmp_path, levels=post.mc_plan(VR)[:-1])
+    with pytest.raises(waves.WaveError):
+        post.mc(tmp_path, post.Corner(ENVIRONMENT))
+
+
 # == startup =================================================================
 
-def test_startup_time(tmp_path):
-    levels = [VR] * 30
+def startup_table(folder, wrong=12, offset=0.05, railed=False):
+    levels = [VR if number % 2 else -VR for number in range(30)]
     time, vin, vo, hold, code, number = schedule(levels)
     vdd = np.clip(time / 1e-6, 0, 1) * VDD
-    # Residues wrong for the first 12 conversions
-    vo = np.where(time < 12 * TCONV + TCONV / 2, vo + 0.05, vo)
-    write(tmp_path / "startup.dat", {"time": time, "v(vdd)": vdd, "v(vop)": VICM + vo / 2,
-                                     "v(von)": VICM - vo / 2, "v(ph_hold)": hold})
+    rst_n = np.where(time > 1.0e-6, VDD, 0.0)
+    hold = np.where(time > 1.0e-6, hold, 0.0)
+    # Residues off for the first conversions
+    vo = np.where(time < wrong * TCONV + TCONV / 2, vo + offset, vo)
+    if railed:
+        vo = np.full_like(vo, 0.3)
+    write(folder / "startup.dat", {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n,
+                                   "v(vinp)": VICM + vin / 2, "v(vinn)": VICM - vin / 2,
+                                   "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2, "v(ph_hold)": hold})
+
+
+def test_startup_time(tmp_path):
+    startup_table(tmp_path)
     figures = post.startup(tmp_path, post.Corner(ENVIRONMENT))
-    # Conversion 12 is the first right one, its hold ends at 1.3 us; 90 % at 0.9 us
+    # Conversion 12 is the first right one, its hold ends at 1.3 us; 90 % at 0.9 us.
+    # Holds after the reset at 1 us start with conversion 10.
     assert figures["valid_after_us"] == pytest.approx(1.3 - 0.9, abs=0.002)
+    assert figures["conversions_to_valid"] == 3
+    assert figures["output_cm_v"] == pytest.approx(VICM)
+
+
+def test_startup_small_error_is_still_late(tmp_path):
+    # 2 mV off is outside the 1 mV window
+    startup_table(tmp_path, offset=2e-3)
+    assert post.startup(tmp_path, post.Corner(ENVIRONMENT))["conversions_to_valid"] == 3
+
+
+def test_startup_railed_stage_fails(tmp_path):
+    # A constant output would read as settled from its first hold
+    startup_table(tmp_path, railed=True)
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path, post.Corner(ENVIRONMENT))
+    assert post.main(["startup", str(tmp_path)], ENVIRONMENT) == 1
+
+
+def test_startup_never_settled_fails(tmp_path):
+    startup_table(tmp_path, wrong=28)
+    with pytest.raises(waves.WaveError):
+        post.startup(tmp_path, post.Corner(ENVIRONMENT))
