@@ -7,14 +7,18 @@ CONFIG  := signoff/havris.toml
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL    := build/ctrl
 
-.PHONY: all ctrl test typical signoff check ron comp-mc blocks clean
+.PHONY: all ctrl test typical signoff check ron comp-mc blocks crossings clean
 
 all: ctrl
 
 # == Test controller =========================================================
-# Synthesised to sky130_fd_sc_hd and written as a subcircuit of kit cells
+# Synthesised to sky130_fd_sc_hd and written as a subcircuit of kit cells.
+# The same netlist is compiled with the kit cells' Verilog models for the
+# testmode bench, where it runs in Icarus under ngspice d_cosim.
 
-ctrl: $(CTRL)/havris_ctrl.spice
+KIT_HD_V := $(KIT_HD)/verilog
+
+ctrl: $(CTRL)/havris_ctrl.spice $(CTRL)/havris_ctrl.vvp
 
 $(CTRL)/cells.lib: $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	mkdir -p $(CTRL)
@@ -26,16 +30,30 @@ $(CTRL)/havris_ctrl.json: rtl/havris_ctrl.sv rtl/synth.ys $(CTRL)/cells.lib
 $(CTRL)/havris_ctrl.spice: $(CTRL)/havris_ctrl.json tools/ctrl_spice.py
 	$(PYTHON) tools/ctrl_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
+# havris_ctrl.v comes from the same Yosys run as the JSON netlist. The
+# 0.1 ns unit delay orders the flip-flops of a shift register.
+$(CTRL)/havris_ctrl.vvp: rtl/havris_ctrl_cosim.v $(CTRL)/havris_ctrl.json
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s havris_ctrl_cosim -o $@ \
+	    rtl/havris_ctrl_cosim.v $(KIT_HD_V)/primitives.v $(KIT_HD_V)/sky130_fd_sc_hd.v $(CTRL)/havris_ctrl.v
+
 # == Tests and sign-off ======================================================
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The stage at typical: residue, settling, THD and power
+# The stage at typical: residue, settling, THD and power, side by side
+TYPICAL := residue settle thd power
+
 typical: ctrl
-	for bench in residue settle thd power; do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	mkdir -p build/typical
+	pids=""; \
+	for bench in $(TYPICAL); do \
+	    signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(TYPICAL); do cat build/typical/$$bench.log; done; \
+	exit $$status
 
 signoff: ctrl
 	signoff run $(CONFIG)
@@ -55,6 +73,21 @@ blocks: ctrl
 	    done; \
 	done
 
+# Each block's shortest bench at the crossings of benches/crossings.toml. A
+# bench that fails at one crossing does not stop the others, so the whole
+# record is made before the target fails.
+CROSSINGS        := ff_hot_1v4,ss_hot_1v4,ff_cold_1v6,ss_cold_low_rc,ff_hot_high_rc
+CROSSING_BENCHES := ota_ac ota_op bsw_ron capdac_ron comp clkgen decode
+CROSSING_CORES   ?= 2
+
+crossings:
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim -j $(CROSSING_CORES) benches/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
+	    $(PYTHON) tools/bench_times.py build/signoff/crossings.sim.$$bench/report.json; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build
 
@@ -64,11 +97,11 @@ clean:
 check: ctrl
 	$(PYTHON) -m pytest -q tests
 	failed=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	for config in $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml)); do \
 	    start=$$(date +%s); status=0; \
-	    signoff run $$config || status=$$?; \
+	    /usr/bin/time -f "%U %S" -o build/cpu.txt signoff run $$config || status=$$?; \
 	    $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml)/report.json; \
-	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s wall, $$(awk '{printf "%.0f", $$1 + $$2}' build/cpu.txt) s CPU with every child"; \
 	    [ $$status -eq 0 ] || failed=$$status; \
 	done; \
 	echo "== Pending (signoff/pending) =="; \

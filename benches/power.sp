@@ -35,12 +35,6 @@ rinn  inn_s vinn 50
 xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
-* == Start from a settled common mode =======================================
-* The SC CMFB node has no DC path, so the operating point leaves it anywhere
-* and the loop then needs about 15 conversions. It starts instead at its
-* settled value for the corner, told by vdd (benches/blocks/settled.sp).
-.ic v(xdut.cmfb)={vdd < 1.45 ? 0.247 : vdd < 1.55 ? 0.450 : 0.675} v(vop)={vicm} v(von)={vicm}
-
 * == Loads ===================================================================
 cop   vop     0 {cload}
 con   von     0 {cload}
@@ -54,11 +48,11 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-* Ten conversions after three warm-ups, whole conversion periods
+* Ten conversions after seven warm-ups, whole conversion periods
 save i(vdd) i(vrp) i(vrn)
-tran 0.5n 1360n
+tran 0.5n 1760n
 let tconv = 2/@vpar2[dc]
-let from = 55n + 3*tconv
+let from = 55n + 7*tconv
 let to = from + 10*tconv
 meas tran ivdd avg i(vdd) from=$&from to=$&to
 meas tran irefp avg i(vrp) from=$&from to=$&to

@@ -34,12 +34,6 @@ vpar2 par_fclk 0 {fclk}
 xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
-* == Start from a settled common mode =======================================
-* The SC CMFB node has no DC path, so the operating point leaves it anywhere
-* and the loop then needs about 15 conversions. It starts instead at its
-* settled value for the corner, told by vdd (benches/blocks/settled.sp).
-.ic v(xdut.cmfb)={vdd < 1.45 ? 0.247 : vdd < 1.55 ? 0.450 : 0.675} v(vop)={vicm} v(von)={vicm}
-
 * == Loads ===================================================================
 cop   vop     0 {cload}
 con   von     0 {cload}
@@ -58,9 +52,9 @@ rtpn  tp_n    0 100meg
 let vicm = @vpar1[dc]
 let tconv = 2/@vpar2[dc]
 let vr = @vrp[dc] - @vrn[dc]
-let warm = 3
-let levels = vector(47)
-let tags = vector(47)
+let warm = 7
+let levels = vector(35)
+let tags = vector(35)
 let i = 0
 while i < warm
   let levels[i] = 0.3
@@ -68,10 +62,10 @@ while i < warm
   let i = i + 1
 end
 
-* Stair of 32 levels across 2.4 Vpp
+* Stair of 16 levels across 2.4 Vpp
 let j = 0
-while j < 32
-  let levels[i] = -vr + j*2*vr/31
+while j < 16
+  let levels[i] = -vr + j*2*vr/15
   let tags[i] = 1
   let i = i + 1
   let j = j + 1

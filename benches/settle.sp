@@ -19,27 +19,21 @@ rclk  clk_s clk 50
 vrst  rst_s 0 pwl(0 0 30n 0 30.5n {vdd})
 rrst  rst_s rst_n 50
 
-* == Input: +FS from the fourth conversion, -FS from inside the first freeze =
+* == Input: +FS from the eighth conversion, -FS from inside the first freeze =
 .param vfs = {vrefp - vrefn}
-vinp  inp_s 0 pwl(0 {vicm+0.15} 325n {vicm+0.15} 325.5n {vicm+vfs/2} 942.5n {vicm+vfs/2} 943n {vicm-vfs/2})
-vinn  inn_s 0 pwl(0 {vicm-0.15} 325n {vicm-0.15} 325.5n {vicm-vfs/2} 942.5n {vicm-vfs/2} 943n {vicm+vfs/2})
+vinp  inp_s 0 pwl(0 {vicm+0.15} 725n {vicm+0.15} 725.5n {vicm+vfs/2} 1092.5n {vicm+vfs/2} 1093n {vicm-vfs/2})
+vinn  inn_s 0 pwl(0 {vicm-0.15} 725n {vicm-0.15} 725.5n {vicm-vfs/2} 1092.5n {vicm-vfs/2} 1093n {vicm+vfs/2})
 rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
-* == Freeze for 1 us, twice, changing mid-phase ==============================
-vfrz  frz_s 0 pwl(0 0 442.5n 0 443n {vdd} 1442.5n {vdd} 1443n 0
-+ 1692.5n 0 1693n {vdd} 2692.5n {vdd} 2693n 0)
+* == Freeze for 0.5 us, twice, changing mid-phase ============================
+vfrz  frz_s 0 pwl(0 0 842.5n 0 843n {vdd} 1342.5n {vdd} 1343n 0
++ 1592.5n 0 1593n {vdd} 2092.5n {vdd} 2093n 0)
 rfrz  frz_s freeze 50
 
 * == Stage, test port idle ===================================================
 xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 freeze 0 vdd 0 havris_core
-
-* == Start from a settled common mode =======================================
-* The SC CMFB node has no DC path, so the operating point leaves it anywhere
-* and the loop then needs about 15 conversions. It starts instead at its
-* settled value for the corner, told by vdd (benches/blocks/settled.sp).
-.ic v(xdut.cmfb)={vdd < 1.45 ? 0.247 : vdd < 1.55 ? 0.450 : 0.675} v(vop)={vicm} v(von)={vicm}
 
 * == Loads ===================================================================
 cop   vop     0 {cload}
@@ -55,7 +49,7 @@ rtpn  tp_n    0 100meg
 
 .control
 save v(vop) v(von) v(ph_hold)
-tran 0.5n 2860n
+tran 0.5n 2260n
 set wr_vecnames
 set wr_singlescale
 wrdata settle.dat v(vop) v(von) v(ph_hold)

@@ -8,10 +8,12 @@ Havris startup bench: supply ramp with the clock running, then reset
 .param tclk = {1/fclk}
 .param vfs  = {vrefp - vrefn}
 
-* == Supply ramp over 1 us, references and bias present throughout ==========
+* == Supply and references ramped over 1 us, bias present throughout ========
+* References held up while vdd is still low forward-bias every PMOS switch
+* to vrefp into its n-well, so they come up with the supply.
 vdd   vdd   0 pwl(0 0 1u {vdd})
-vrp   vrefp 0 {vrefp}
-vrn   vrefn 0 {vrefn}
+vrp   vrefp 0 pwl(0 0 1u {vrefp})
+vrn   vrefn 0 pwl(0 0 1u {vrefn})
 iib   0 ibias {ibias}
 
 * == Clock from the start, reset released 100 ns after 90 % supply ==========
@@ -20,9 +22,11 @@ rclk  clk_s clk 50
 vrst  rst_s 0 pwl(0 0 1000n 0 1000.5n {vdd})
 rrst  rst_s rst_n 50
 
-* == Full-scale DC input through 50 Ohm a side ===============================
-vinp  inp_s 0 {vicm + vfs/2}
-vinn  inn_s 0 {vicm - vfs/2}
+* == Full-scale input of alternating sign through 50 Ohm a side ==============
+* The sign changes every conversion, 20 ns into a hold, so every conversion
+* after reset takes the other code and its residue the other swing end.
+vinp  inp_s 0 pulse({vicm - vfs/2} {vicm + vfs/2} 75n 0.5n 0.5n {2*tclk - 0.5n} {4*tclk})
+vinn  inn_s 0 pulse({vicm + vfs/2} {vicm - vfs/2} 75n 0.5n 0.5n {2*tclk - 0.5n} {4*tclk})
 rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
@@ -51,11 +55,12 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-save v(vdd) v(vop) v(von) v(ph_hold)
-tran 0.5n 3900n
+* 16 conversions after reset
+save v(vdd) v(rst_n) v(vinp) v(vinn) v(vop) v(von) v(ph_hold)
+tran 0.5n 2600n
 set wr_vecnames
 set wr_singlescale
-wrdata startup.dat v(vdd) v(vop) v(von) v(ph_hold)
+wrdata startup.dat v(vdd) v(rst_n) v(vinp) v(vinn) v(vop) v(von) v(ph_hold)
 .endc
 
 .end

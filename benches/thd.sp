@@ -32,12 +32,6 @@ rinn  inn_s vinn 50
 xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
-* == Start from a settled common mode =======================================
-* The SC CMFB node has no DC path, so the operating point leaves it anywhere
-* and the loop then needs about 15 conversions. It starts instead at its
-* settled value for the corner, told by vdd (benches/blocks/settled.sp).
-.ic v(xdut.cmfb)={vdd < 1.45 ? 0.247 : vdd < 1.55 ? 0.450 : 0.675} v(vop)={vicm} v(von)={vicm}
-
 * == Loads ===================================================================
 cop   vop     0 {cload}
 con   von     0 {cload}
@@ -51,12 +45,12 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-* 8 warm-up conversions, then the 64 that are measured
-save v(vinp) v(vinn) v(xdut.ph_se) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)
-tran 0.5n 7260n
+* 7 warm-up conversions, then the 64 that are measured
+save v(vinp) v(vinn) v(xdut.ph_seb) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)
+tran 0.5n 7160n
 set wr_vecnames
 set wr_singlescale
-wrdata thd.dat v(vinp) v(vinn) v(xdut.ph_se) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)
+wrdata thd.dat v(vinp) v(vinn) v(xdut.ph_seb) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)
 .endc
 
 .end

@@ -33,10 +33,14 @@ def main(report):
     if not times:
         print(f"bench times: no bench runs under {spec}")
         return 0
-    print("bench times (wall, per run):")
+    # Every run is one ngspice thread, so its wall time is its CPU time as
+    # long as the runs do not outnumber the cores.
+    print("bench times (one thread a run, wall time of each run):")
     for bench, runs in sorted(times.items()):
         listed = ", ".join(f"{point} {seconds:.0f} s" for point, seconds in sorted(runs.items()))
         print(f"  {bench:<10} {sum(runs.values()):7.0f} s   {listed}")
+    total = sum(sum(runs.values()) for runs in times.values())
+    print(f"  {'sum':<10} {total:7.0f} s   ({total / 3600:.2f} core-hours)")
     return 0
 
 
