@@ -135,3 +135,83 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
      - The tester's read window is stated in the datasheet; an ff_hot check with mismatch
        extrapolates the drift of the summing and CMFB nodes to its end.
      - Open: not built yet, listed in ``signoff/pending``.
+
+3. Findings in the stage as built
+=================================
+
+A review of the first landed netlists reproduced six cases by simulation, numbered V1 to V6. Each
+was fixed at its cause and no limit was eased. Figures in the last column come from
+``signoff sim`` runs on the schematic netlists of this revision; the full sign-off run is quoted
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The testmode bench set force_en, freeze and tp_en in one word. The 10 pF test pins at 0 V
+       pulled the outputs to 0.07 and 0.11 V, the next CMFB refresh moved the CMFB node from
+       0.450 to 0.296 V (ss_cold 0.246 to 0.099 V), and the frozen hold clipped: -27.2 % at tt
+       and -44.1 % at ss_cold. Reads also came 235 ns into the hold, before the pin-loaded loop
+       had settled, and a code changed inside a frozen hold settled 0.44 % short with sump at
+       1.567 V.
+     - The controller closes the test gates only while the stage converts and holds the freeze
+       off for 12 clk cycles after they close. A new forced code drops the freeze, is applied in
+       the following sample cycle and is frozen in a freshly sampled hold. Reads start 425 ns
+       into the hold. The tester's sequence is in README section 4.
+     - ``testmode`` bench, following that sequence with the controller's synthesised netlist
+       under Icarus: worst step error 0.162 % at tt, 0.168 % at ss_cold, 0.216 % at ff_hot
+       (limit 0.5 %). ``stability`` bench, pins case: hold loop 94.4, 94.7 and 114.4 deg.
+   * - V2
+     - high
+     - Every row bench started the CMFB node by ``.ic`` from a value chosen by vdd. At a crossing
+       or in a mismatch sample that value is wrong, and the loop took 10 to 15 conversions while
+       the benches warmed up for 3 to 8.
+     - While rst_n is low the OTA parks its outputs on vrefp and vrefn and its CMFB node on vbp,
+       so every CMFB capacitor starts at its settled charge (``doc/notes/ota-cmfb-preset.md``).
+       The clock generator holds the first hold back until a whole sample and compare phase have
+       run (``doc/notes/clkgen-first-hold.md``). No row bench sets a circuit node.
+     - ``startup`` bench: the residue is valid from the 5th conversion after reset at tt, the
+       7th at ss_cold and the 3rd at ff_hot. The residue, thd, settle and power benches warm up
+       for 7 conversions, and mc judges residues from its 7th conversion.
+   * - V3
+     - high
+     - The startup figure took the residue as valid once later holds agreed within 1 mV, which
+       a railed stage meets from its first hold, and the DC input never changed the code.
+     - The input alternates between +FS and -FS each conversion. The settled residue must lie
+       within 5 mV of 2 VIN - K VR and the output common mode within 50 mV of 0.75 V, or the
+       measurement fails (``doc/notes/startup-dead-stage.md``).
+     - ``tests/test_post.py``: a railed record fails, a late record reads its known time.
+       ``startup`` bench: 0.61 us at tt, 0.81 us at ss_cold, 0.41 us at ff_hot (limit 2.0 us).
+   * - V4
+     - medium
+     - The stability bench measured one level (0.15 V a side) in hold only, where the OTA has
+       most headroom.
+     - The bench walks one transient through mid-scale, both swing ends (0.3 V a side), both
+       redundancy edges (0.375 V a side), the refresh phase and a frozen hold with the test
+       pins on, and each row takes its worst case (``doc/notes/stability-cases.md``).
+     - ``stability`` bench: hold loop at least 75.3, 74.8 and 75.9 deg (mid-scale), CM loop at
+       least 69.7, 64.4 and 73.6 deg (refresh) at tt, ss_cold and ff_hot.
+   * - V5
+     - medium
+     - With the trapezoidal rule and the default truncation tolerance, 2 of 12 decisions 20 to
+       40 mV from a threshold came out wrong; trtol=1 hid it at 2.2 times the cost.
+     - Gear integration with KLU for every simulation (``doc/notes/sim-integrator.md``).
+     - One mc sample at each corner against the same sample with the step capped four times
+       lower, and against the trapezoidal rule with trtol=1; the comp bench against a four times
+       lower step (figures in the note).
+   * - V6
+     - medium
+     - A 29-cycle record read THD = +90.2 dBc and passed, because the fundamental was assumed
+       in bin 13. The printed gain read VIN at the mid-crossing of ph_se, after the sampling
+       instant.
+     - The spectrum fails unless the named bin holds the largest component other than DC. VIN
+       is read at the rising crossing of ph_seb, the gate of the top-plate reset
+       (``doc/notes/thd-fundamental-bin.md``).
+     - ``tests/test_measure.py`` and ``tests/test_post.py``: a 29-cycle record fails.

@@ -124,12 +124,42 @@ The test word is six bits, shifted first bit first.
 | 4 | fdo | forced DO |
 | 3 | fk1 | forced K1 |
 | 2 | fk2 | forced K2 |
-| 1 | freeze | holds ph_h high once the current hold has begun |
+| 1 | freeze | freezes a hold: ph_h stays high once it has begun |
 | 0 | tp_en | connects vop and von to tp_p and tp_n |
 
-A tester reads a frozen hold within 1 ms of the freeze (the read window). The droop of the boosted
-switch gates and the drift of the floating summing and CMFB nodes over that window are not yet
-verified by a project bench; both stand in `signoff/pending` (review_r10, review_s2).
+The controller applies the word with two guards. It closes the test gates only while the stage
+converts, and then holds the freeze off for 12 clk cycles (600 ns) while the 10 pF tester pins
+charge and the CMFB refresh settles with the pin load on. When the forced code changes, it drops
+the freeze, applies the new code in the sample cycle that follows and freezes the next hold from
+its start, so a code never changes inside a frozen hold.
+
+A production tester follows this sequence with clk running at 20 MHz. Edges are the rising clk
+edges after tcs rises, and the residue is tp_p - tp_n, read by a DC measure.
+
+1. After rst_n rises, shift a word with force_en = 1, the first code, freeze = 1 and tp_en = 1.
+2. Read tp_p - tp_n from 425 ns after ph_hold rises.
+3. For each further code, shift its word (force_en = 1, the code, freeze = 1, tp_en = 1) while the
+   present hold is read, and finish the read before the fourth edge after tcs rises.
+4. Change the input only while a hold is frozen and after its read. The next sample phase takes
+   the new input.
+5. To sample the same code again, shift it once with freeze = 0 and then with freeze = 1, because
+   a word that repeats the present code starts no new hold.
+
+The table gives the timing of that sequence.
+
+| event | time |
+|---|---|
+| test gates close after the first word | 3rd edge after tcs rises |
+| first frozen hold starts | 16th or 17th edge after tcs rises |
+| present frozen hold ends after a word with a new code | 4th edge after tcs rises |
+| frozen hold of the new code starts | 5th edge after tcs rises |
+| read of a frozen hold | from 425 ns after ph_hold rises |
+
+The testmode bench follows the sequence with 10 pF and 100 MOhm on each pin, raising tcs 10 ns
+before a rising clk edge, which puts the frozen holds of successive codes 500 ns apart. A tester
+is meant to read a frozen hold within 1 ms of the freeze. The droop of the boosted switch gates
+and the drift of the floating summing and CMFB nodes over that time are not yet measured by a
+project bench; both stand in `signoff/pending` (review_r10, review_s2).
 
 ## 5. Blocks
 
