@@ -41,8 +41,9 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
      - ``stability`` bench: prints the .op and transient output common mode and summing nodes
        and fails beyond 10 mV. The pins are 100 Mohm, not 1 Tohm, because at 1 Tohm the
        leakage of the off switches moved the pinned nodes by millivolts to volts
-       (``doc/notes/ota-stability-op.md``). Every transient bench starts the CMFB node at its
-       settled value (``doc/notes/core-cmfb-start.md``).
+       (``doc/notes/ota-stability-op.md``). No transient bench sets a node by ``.ic``; the OTA
+       presets its CMFB capacitors in reset (V2). The thd bench at ss_cold read -71.92 dBc with
+       30 warm-up conversions, against -71.99 dBc with its own 7.
    * - R3
      - high
      - A 0.39 % gain error rebuilt with ideal weights gives a sawtooth of -62.9 dBc alone.
@@ -73,19 +74,23 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
      - medium
      - With 10 mV threshold sigma, two or more of 40 samples fail 4.2 % of the time.
      - Threshold sigma <= 7 mV and mean <= 5 mV; latch input pair W L >= 4 um2.
-     - Open: the comparator-only Monte Carlo of 300 samples (``make comp-mc``) is not run.
-       The mc row in CI (40 samples of the whole core at ss_cold) passed 40 of 40, with
-       threshold sigmas of 5.5, 6.5 and 7.3 mV; the last is over the 7 mV budget.
+     - ``make comp-mc`` (300 samples of the comparator bench at ss_cold, run once outside CI on
+       the clock generator before its first-hold latch): means 0.37, -0.46 and 0.06 mV, sigmas
+       5.16, 5.95 and 5.57 mV for 0, +VR/2 and -VR/2, no sample beyond 20.25 mV. The mc row
+       (40 samples of the whole core at ss_cold, decisions 30 mV either side of each threshold)
+       passed 40 of 40.
    * - R8
      - medium
      - About 142,000 MOSFET-microseconds of transients fill the CI budget before any rerun.
      - Budget CI in core-seconds; mc <= 2.5 us a sample; testmode steps both codes in one
        frozen hold.
-     - CI prints its wall time and each bench's time (``tools/bench_times.py``). The CI run
-       of commit 3074b4f took 79 min on 8 cores and 9.3 core-hours: mc 4.9 h (40 samples of
-       2.36 us, about 7.4 min each), startup 1.3 h, testmode 1.1 h, thd 1.1 h, residue 0.7 h.
-       The 30 min aim is missed; the comparator's need for ``trtol=1`` and the macro benches
-       with the controller's kit cells cost most.
+     - CI prints its wall time, each bench's time and their sum (``tools/bench_times.py``), and
+       the CPU time of the whole sign-off. The CI run of commit 3074b4f took 79 min on 8 cores
+       and 9.3 core-hours. The run of commit 20906fe took 3.42 core-hours (12294 s of CPU with
+       every child), with gear integration and KLU, mc at the specification's 14 points and
+       the testmode controller under Icarus; it ran for 56 min on 8 cores shared with other
+       simulations. The 3.3 core-hour aim is still missed (``ci_budget`` in
+       ``signoff/pending``).
    * - R9
      - medium
      - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal
@@ -140,9 +145,8 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
 =================================
 
 A review of the first landed netlists reproduced six cases by simulation, numbered V1 to V6. Each
-was fixed at its cause and no limit was eased. Figures in the last column come from
-``signoff sim`` runs on the schematic netlists of this revision; the full sign-off run is quoted
-in the README.
+was fixed at its cause and no limit was eased. Figures in the last column come from the CI run
+of commit 20906fe on the schematic netlists, or from the runs that the named note records.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ vrn      vrefn    0        pwl(0 0 1n {vrefn})
 * Own supply and references for the comparators, for their power. The
 * supply comes up after the clock generator has settled in reset, so that
 * no strobe reaches the latches before the first compare phase.
-vddc     vddc     0        pwl(0 0 3n 0 4n {vdd})
+vddc     vddc     0        pwl(0 0 13n 0 14n {vdd})
 vrpc     vrefpc   0        pwl(0 0 1n {vrefp})
 vrnc     vrefnc   0        pwl(0 0 1n {vrefn})
 vsel     sel      0        pwl(0 0 1n {vdd})
@@ -47,11 +47,13 @@ xbknn    vinnn    banknn   ph_s vdd vss havris_bsw w=4
 * ============================================================================
 * Clocks
 * ============================================================================
-* Reset is released before the first clk edge at 4 ns, so the first cycle
-* samples and the decision is read 42 ns in, late in its compare phase.
-vclk     clk_src  0        pulse(0 {vdd} 4n 0.5n 0.5n 24.5n {1/fclk})
+* Reset is released before the first clk edge at 14 ns, so the first cycle
+* samples and the decision is read 52 ns in, late in its compare phase. The
+* 13 ns after the supply ramp let the bank switches precharge their boost
+* capacitors before their first sample phase.
+vclk     clk_src  0        pulse(0 {vdd} 14n 0.5n 0.5n 24.5n {1/fclk})
 rclk     clk_src  clk      50
-vrst     rst_n    0        pwl(0 0 2n 0 2.5n {vdd})
+vrst     rst_n    0        pwl(0 0 12n 0 12.5n {vdd})
 vfrz     freeze   0        0
 
 xclk     clk rst_n freeze ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
@@ -133,7 +135,7 @@ repeat 8
   alter vsnp dc = $&v4
   alter vspn dc = $&v5
   alter vsnn dc = $&v6
-  tran 0.2n 42n 0 0.2n uic
+  tran 0.2n 52n 0 0.2n uic
   let last = length(v(out0)) - 1
   if v(out0)[last] gt vhalf
     let hi0 = mid0
@@ -187,11 +189,11 @@ alter vspn dc = $&v5
 alter vsnn dc = $&v6
 save v(out0) v(outp) v(outn) v(ph_l) v(bankp0) v(bankpp) v(bankpn) v(bankn0) v(banknp)
 +    v(banknn) i(vddc) i(vrpc) i(vrnc)
-tran 0.2n 142n 0 0.2n uic
-meas tran t_strobe when v(ph_l)=$&vhalf rise=1 td=20n
-meas tran t_out0 when v(out0)=$&vhalf rise=1 td=20n
-meas tran t_outp when v(outp)=$&vhalf rise=1 td=20n
-meas tran t_outn when v(outn)=$&vhalf rise=1 td=20n
+tran 0.2n 152n 0 0.2n uic
+meas tran t_strobe when v(ph_l)=$&vhalf rise=1 td=30n
+meas tran t_out0 when v(out0)=$&vhalf rise=1 td=30n
+meas tran t_outp when v(outp)=$&vhalf rise=1 td=30n
+meas tran t_outn when v(outn)=$&vhalf rise=1 td=30n
 let t_decide_ns = 1e9 * (max(max(t_out0, t_outp), t_outn) - t_strobe)
 echo "t_decide_ns = $&t_decide_ns"
 

@@ -38,49 +38,60 @@ the references. C_H gives the half steps of K.
 The table below gives each row of the specification with its figure at each corner. Rows still
 open stand in `signoff/pending` with their reason.
 
-The figures come from the CI run of commit 3074b4f (`bash .ci/run` in a clean clone, 79 min
-on 8 cores), which ran `signoff run signoff/havris.toml` on the schematic netlists: the cells of
-cells/ under top/havris_core.spice, or top/havris_mdac.spice with the synthesised controller for
-testmode and startup. No circuit has changed since that commit. The corners are tt (1.5 V,
-27 C), ss_cold (ss, 1.4 V, -20 C, high R and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
+The figures come from the CI run of commit 20906fe (`bash .ci/run` in a clean clone with an empty
+HOME), which ran `signoff run signoff/havris.toml` on the schematic netlists: the cells of cells/
+under top/havris_core.spice, or the macro with the controller for startup (its synthesised
+kit cells as transistors) and testmode (its synthesised netlist under Icarus, through kit buffer
+cells). No circuit has changed since that commit. The corners are tt (1.5 V, 27 C), ss_cold (ss,
+1.4 V, -20 C, high R and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | residue_gain (V/V) | 1.992 to 2.008 | 1.9978 | 1.9975 | 1.9975 | met |
-| settling (mV) | <= 1.0 | 0.0026 | 0.019 | 0.016 | met |
-| thd (dBc) | <= -62 | -73.4 | -72.3 | -72.3 | met |
+| settling (mV) | <= 1.0 | 0.0015 | 0.015 | 0.015 | met |
+| thd (dBc) | <= -62 | -69.7 | -72.0 | -71.6 | met |
 | function_tt (LSB) | <= 2.0 | 0.14 | | | met |
 | function (LSB) | <= 2.0 | 0.14 | 0.17 | 0.16 | met |
 | mc_yield, 40 samples | >= 0.975 | | 1.0 (40 of 40) | | met |
-| testmode (%) | <= 0.5 | 27.2 | 44.1 | 19.1 | not met, pending |
+| testmode (%) | <= 0.5 | 0.162 | 0.168 | 0.215 | met |
 | power (mW) | <= 1.0 | 0.336 | | | met |
 | power_stretch (mW) | <= 0.6 | 0.336 | | | met (stretch) |
-| hold_loop_stability (deg) | >= 60 | 75.2 | 74.7 | 75.8 | met |
-| cm_loop_stability (deg) | >= 45 | 91.0 | 87.9 | 92.8 | met |
-| startup (us) | <= 2.0 | 0.81 | 1.01 | 0.61 | met |
+| hold_loop_stability (deg) | >= 60 | 75.3 | 74.8 | 75.9 | met |
+| cm_loop_stability (deg) | >= 45 | 69.7 | 64.4 | 73.6 | met |
+| startup (us) | <= 2.0 | 0.61 | 0.81 | 0.41 | met |
 | model_sndr, model_sndr_stretch, model_gain_agreement | | | | | model not built, pending |
 | ctrl_bench, ctrl_reset, ctrl_routing, ctrl_slack_slow, ctrl_slack_fast | | | | | not built, pending |
 
-In the mc run the thresholds at ss_cold had a mean of -0.6, +0.6 and -0.6 mV and a sigma of 5.5,
-6.5 and 7.3 mV (0, +VR/2 and -VR/2), and the residue stayed within 0.611 V of zero at full scale
-and 40 mV either side of each threshold. The testmode miss comes from the 10 pF tester load on
-the test pins: it slows the frozen hold loop, so the reads 300 ns after each code update are not
-settled. Every other row is met at every corner on the schematic. In that run signoff held
-the settling figure back as a possible unit slip (tens of microvolts printed in mV); the settle
-bench now declares the figure as printed.
+In the mc run every decision 30 mV either side of each threshold was right in all 40 samples at
+ss_cold, and the residue stayed within 0.616 V of zero at full scale and 40 mV either side of each
+threshold. The comparator's own Monte Carlo (300 samples at ss_cold, `make comp-mc`) gives
+threshold sigmas of 5.16, 5.95 and 5.57 mV and means within 0.5 mV (doc/blocks.md). The stability
+rows take the worst of seven cases: mid-scale, both swing ends, both redundancy edges, a frozen
+hold with the test pins on, and the refresh phase, which sets the CM row. The startup bench drives
+a full-scale input of alternating sign, and its residue is valid from the 5th conversion after
+reset at tt, the 7th at ss_cold and the 3rd at ff_hot, so every bench warms up for 7
+conversions. The testmode bench follows the tester's sequence of section 4. The gain printed
+beside THD, read at the sampling instant of a 2 MHz input, is 1.9935 at ss_cold against 1.9975
+from the residue stair, a difference not explained yet.
+
+The sign-off took 3.42 core-hours of CPU (12294 s, signoff and every child) and 56 min of wall
+time on 8 cores that other simulations shared. That is over the 3.3 core-hour aim, and stands in
+`signoff/pending` (ci_budget) with each bench's time.
 
 The blocks were measured by their own benches (`signoff sim`, outside CI). The OTA has 67.1 dB
 of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at ss_cold, the flip
 switch 304 Ohm at 1.2 V and ss_cold, and the sampling switch tracks a 2.4 Vpp 2 MHz sine at
 -131.7 dBc THD at ss_cold. ph_hold falls at least 2.94 ns before the hold ends (ff, 1.6 V,
--20 C). These figures, with the benches that made them, are in doc/blocks.md.
+-20 C). These figures, with the benches that made them, are in doc/blocks.md, and the blocks at
+the crossings of the supply, temperature, process and passive ranges are in doc/crossings.md.
 
 ## 3. Use
 
 `signoff` is a required tool: it is the project's sign-off, and its last line decides. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
-The stage at typical, printing its residue, settling, THD and power figures:
+The stage at typical, printing its residue, settling, THD and power figures. The four benches
+run side by side, one core each, and the THD bench, the longest, takes about ten minutes:
 
 ```
 make typical
@@ -96,6 +107,13 @@ make check
 
 Block benches outside CI run with `signoff sim signoff/havris.toml BENCH --corner CORNER`
 (ota_ac, ota_op, bsw_ron, bsw_track, bsw_stress, capdac_ron, decode, comp, clkgen, settled).
+Three make targets run them in sets and record nothing in CI.
+
+| target | what it runs |
+|---|---|
+| `make blocks` | every block bench at tt, ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench at the five crossings of benches/crossings.toml, recorded in doc/crossings.md |
+| `make comp-mc` | the comparator bench, 300 mismatch samples at ss_cold, recorded in doc/blocks.md |
 
 ## 4. Ports
 
