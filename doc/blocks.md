@@ -54,4 +54,28 @@ The comparator bench gives each comparator its own input switches, as the core n
 
 At ff, 1.6 V, -20 C (`--at temp=-20`) the ph_hold lead is 2.94 ns and the least gap 0.499 ns.
 A 40-sample mismatch run of the comparator bench at ss_cold (`--samples 40`) gave threshold
-sigmas of 4.8, 6.7 and 4.6 mV with means within 1 mV. The 300-sample run is not made.
+sigmas of 4.8, 6.7 and 4.6 mV with means within 1 mV.
+
+The table gives the thresholds of a 300-sample mismatch run of the comparator bench at ss_cold,
+made with `make comp-mc` (`signoff sim signoff/havris.toml comp --corner ss_cold --samples
+300`, seeds 1 to 300) on three cores. Each threshold is found to within 0.25 mV. The run used
+the cells of commit b5d2489 with the simulator options `klu method=gear` (the comp deck adds
+`option trtol=1`), and took 21,650 s of CPU time, 72 s a sample, over 2.1 hours.
+
+| comparator | mean (mV) | sigma (mV) | least, greatest (mV) | budget |
+|---|---|---|---|---|
+| 0 | +0.37 | 5.16 | -15.75, +15.25 | mean within +-5, sigma <= 7 |
+| +VR/2 | -0.46 | 5.95 | -16.75, +15.25 | mean within +-5, sigma <= 7 |
+| -VR/2 | +0.06 | 5.57 | -16.25, +20.25 | mean within +-5, sigma <= 7 |
+
+No sample lies beyond 30 mV. The sigma of a 300-sample estimate is known to about 4 %, and that
+of a 40-sample one to about 11 %, so the 40-sample figures of the comp bench agree with these.
+The 40-sample figures of the whole core (5.5, 6.5 and 7.3 mV) come from another bench and
+netlist, and the -VR/2 one lies 31 % above this run's.
+
+The mismatch draws follow the order of the devices in the flattened deck, so a sample does not
+repeat once a cell ahead of the comparators gains a device. With the clock generator of commit
+f0c0f27, which adds devices for the first hold after reset and leaves the comparators and their
+input switches unchanged, sample 1 reads +3.75, -20.25 and +3.25 mV in place of -1.75, -10.25
+and +7.25 mV. One unconnected device added to the clock generator of this run also changed
+sample 1, to +8.25, -0.75 and +4.75 mV.
