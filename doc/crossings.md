@@ -140,3 +140,15 @@ level and the break-before-make of the C_H switches.
 |---|---|---|---|---|---|---|
 | level errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | C_H switch overlap (ns) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## 8. Residue rows at 1.4 V and 85 C
+
+Because the OTA misses its budgets at 1.4 V and 85 C, the residue bench of the specification rows
+was run once at those two crossings (`signoff sim benches/crossings.toml residue --corner
+ss_hot_1v4,ff_hot_1v4`, cells of commit e6b9201). Both rows it serves are met there. THD, settling
+and the other rows were not run at the crossings.
+
+| row | limit | ss_hot_1v4 | ff_hot_1v4 |
+|---|---|---|---|
+| residue_gain (V/V) | 1.992 to 2.008 | 1.9969 | 1.9959 |
+| function (LSB) | <= 2.0 | 0.214 | 0.314 |
