@@ -151,11 +151,9 @@ def mc_plan(vr):
 def mc(folder, corner):
     table = waves.read_table(folder / "mc.dat", ("v(vinp)", "v(vinn)", VOP, VON, HOLD, *DOUT))
     plan = mc_plan(corner.vr)
-    # A hold cut short by the reset may come first
     pairs = holds(table, corner.vdd)
-    if len(pairs) not in (plan.size, plan.size + 1):
+    if len(pairs) != plan.size:
         raise waves.WaveError(f"{len(pairs)} holds, {plan.size} planned")
-    pairs = pairs[-plan.size:]
     time = table["time"]
     vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), pairs[:, 0])
     if np.max(np.abs(vin - plan)) > 2e-3:
