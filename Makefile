@@ -41,18 +41,21 @@ $(CTRL)/havris_ctrl.vvp: rtl/havris_ctrl_cosim.v $(CTRL)/havris_ctrl.json
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The stage at typical: residue, settling, THD and power, side by side
-TYPICAL := residue settle thd power
+# The stage at typical: power, settling, residue and THD, side by side, each
+# printed as soon as it ends (shortest first)
+TYPICAL := power settle residue thd
 
 typical: ctrl
 	mkdir -p build/typical
-	pids=""; \
 	for bench in $(TYPICAL); do \
-	    signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	    signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log 2>&1 & \
+	    echo $$! > build/typical/$$bench.pid; \
 	done; \
 	status=0; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for bench in $(TYPICAL); do cat build/typical/$$bench.log; done; \
+	for bench in $(TYPICAL); do \
+	    wait $$(cat build/typical/$$bench.pid) || status=1; \
+	    cat build/typical/$$bench.log; \
+	done; \
 	exit $$status
 
 signoff: ctrl

@@ -90,8 +90,10 @@ the crossings of the supply, temperature, process and passive ranges are in doc/
 `signoff` is a required tool: it is the project's sign-off, and its last line decides. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
-The stage at typical, printing its residue, settling, THD and power figures. The four benches
-run side by side, one core each, and the THD bench, the longest, takes about ten minutes:
+The stage at typical, printing its power, settling, residue and THD figures. The four benches
+run side by side, one core each, and each prints as it ends. In one run on 8 cores the whole
+target took 711 s, set by the THD bench's 7.2 us transient; the other three end within about
+five minutes:
 
 ```
 make typical
