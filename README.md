@@ -92,8 +92,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending
 
 The stage at typical, printing its power, settling, residue and THD figures. The four benches
 run side by side, one core each, and each prints as it ends. In one run on 8 cores the whole
-target took 711 s, set by the THD bench's 7.2 us transient; the other three end within about
-five minutes:
+target took 711 s, set by the THD bench's 7.2 us transient. Power and settling ended after
+about 200 s and the residue after 380 s:
 
 ```
 make typical
