@@ -189,12 +189,12 @@ Each leaf is one subcircuit a file in cells/.
 |---|---|
 | havris_bsw | gate-bootstrapped nfet_01v8_lvt switch, size parameter w; 17 instances |
 | havris_capdac | C_S, C_1, C_H of both sides, sampling and flip switches, reference switches, top-plate reset |
-| havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB, output short |
+| havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB with its reset preset, output short |
 | havris_bias | bias from the ibias pin |
 | havris_comp | switched-capacitor dynamic-latch comparator, threshold set by wiring |
 | havris_decode | s1 and s2 from the decisions or the forced code, reference switch drivers, dout |
-| havris_clkgen | divide-by-2, non-overlapping phases, ph_hold, freeze |
-| havris_ctrl | rtl/havris_ctrl.sv, synthesised by `make ctrl` to build/ctrl/havris_ctrl.spice |
+| havris_clkgen | divide-by-2, non-overlapping phases, ph_hold, freeze; no hold before the first sample after reset |
+| havris_ctrl | rtl/havris_ctrl.sv, synthesised by `make ctrl` to build/ctrl/havris_ctrl.spice (kit cells) and build/ctrl/havris_ctrl.vvp (Icarus) |
 
 The design review of the plan and its coverage are in doc/design_review.rst, and each design
 failure met on the way has a note in doc/notes/.
