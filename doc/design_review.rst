@@ -86,11 +86,12 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
        frozen hold.
      - CI prints its wall time, each bench's time and their sum (``tools/bench_times.py``), and
        the CPU time of the whole sign-off. The CI run of commit 3074b4f took 79 min on 8 cores
-       and 9.3 core-hours. The run of commit 20906fe took 3.42 core-hours (12294 s of CPU with
-       every child), with gear integration and KLU, mc at the specification's 14 points and
-       the testmode controller under Icarus; it ran for 56 min on 8 cores shared with other
-       simulations. The 3.3 core-hour aim is still missed (``ci_budget`` in
-       ``signoff/pending``).
+       and 9.3 core-hours. The run of commit d222bbf took 3.41 core-hours (12280 s of CPU with
+       every child) and 33 min on 8 idle cores, with gear integration and KLU, mc at the
+       specification's 14 points and the testmode controller under Icarus: mc 5931 s, thd
+       2030 s, startup 1725 s, residue 1021 s, testmode 674 s, settle 534 s, power 159 s,
+       stability 109 s, fault 127 s. The 3.3 core-hour and 30 min aims are still missed
+       (``ci_budget`` in ``signoff/pending``).
    * - R9
      - medium
      - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal
@@ -145,8 +146,9 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
 =================================
 
 A review of the first landed netlists reproduced six cases by simulation, numbered V1 to V6. Each
-was fixed at its cause and no limit was eased. Figures in the last column come from the CI run
-of commit 20906fe on the schematic netlists, or from the runs that the named note records.
+was fixed at its cause and no limit was eased. Figures in the last column come from the CI runs
+of commits 20906fe and d222bbf on the schematic netlists, which gave the same row figures, or
+from the runs that the named note records.
 
 .. list-table::
    :header-rows: 1

@@ -38,8 +38,8 @@ the references. C_H gives the half steps of K.
 The table below gives each row of the specification with its figure at each corner. Rows still
 open stand in `signoff/pending` with their reason.
 
-The figures come from the CI run of commit 20906fe (`bash .ci/run` in a clean clone with an empty
-HOME), which ran `signoff run signoff/havris.toml` on the schematic netlists: the cells of cells/
+The figures come from the CI run of commit d222bbf (`bash .ci/run` in a clean clone with an empty
+HOME, 33 min on 8 cores), which ran `signoff run signoff/havris.toml` on the schematic netlists: the cells of cells/
 under top/havris_core.spice, or the macro with the controller for startup (its synthesised
 kit cells as transistors) and testmode (its synthesised netlist under Icarus, through kit buffer
 cells). No circuit has changed since that commit. The corners are tt (1.5 V, 27 C), ss_cold (ss,
@@ -74,9 +74,10 @@ conversions. The testmode bench follows the tester's sequence of section 4. The 
 beside THD, read at the sampling instant of a 2 MHz input, is 1.9935 at ss_cold against 1.9975
 from the residue stair, a difference not explained yet.
 
-The sign-off took 3.42 core-hours of CPU (12294 s, signoff and every child) and 56 min of wall
-time on 8 cores that other simulations shared. That is over the 3.3 core-hour aim, and stands in
-`signoff/pending` (ci_budget) with each bench's time.
+The sign-off took 3.41 core-hours of CPU (12280 s, signoff and every child) and 33 min of wall
+time on 8 idle cores. That is over the 3.3 core-hour and 30 min aims, and stands in
+`signoff/pending` (ci_budget) with each bench's time. An earlier run of commit 20906fe gave the
+same row figures.
 
 The blocks were measured by their own benches (`signoff sim`, outside CI). The OTA has 67.1 dB
 of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at ss_cold, the flip
