@@ -22,3 +22,6 @@ Every core bench starts the CMFB node at its settled value for the corner
 ff_hot 0.675 V). With them the output common mode is within 25 mV of its
 final value from the second conversion on. The start-up bench keeps the
 plain power-up, with no initial condition.
+
+The benches no longer set the node by `.ic`; the OTA presets it in reset
+(`ota-cmfb-preset.md`).
