@@ -7,9 +7,9 @@ CONFIG  := signoff/havris.toml
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL    := build/ctrl
 
-.PHONY: all ctrl test typical signoff check ron comp-mc blocks crossings clean
+.PHONY: all ctrl layout layout-png test typical signoff check ron comp-mc blocks crossings clean
 
-all: ctrl
+all: ctrl layout
 
 # == Test controller =========================================================
 # Synthesised to sky130_fd_sc_hd and written as a subcircuit of kit cells.
@@ -36,6 +36,25 @@ $(CTRL)/havris_ctrl.vvp: rtl/havris_ctrl_cosim.v $(CTRL)/havris_ctrl.json
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s havris_ctrl_cosim -o $@ \
 	    rtl/havris_ctrl_cosim.v $(KIT_HD_V)/primitives.v $(KIT_HD_V)/sky130_fd_sc_hd.v $(CTRL)/havris_ctrl.v
 
+# == Drawn core ==============================================================
+# layout/draw_core.py draws havris_ota and havris_capdac with klayout.db,
+# which the kit's Python ($PYTHON_EXE) carries. The GDS stays in build/.
+# Always redrawn (about 3 s), so a changed script or a planted fault in a
+# copy of it is never hidden by an older GDS.
+
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+GDS        := build/gds
+
+layout:
+	$(KLAYOUT_PY) layout/draw_core.py $(GDS)
+
+# The committed pictures of the drawn cells, with their sizes and areas
+layout-png: layout
+	mkdir -p doc/img
+	for cell in havris_ota havris_capdac; do \
+	    $(KLAYOUT_PY) tools/layout_png.py $(GDS)/$$cell.gds doc/img/$$cell.png 900 || exit 1; \
+	done
+
 # == Tests and sign-off ======================================================
 
 test:
@@ -45,7 +64,7 @@ test:
 # printed as soon as it ends (shortest first)
 TYPICAL := power settle residue thd
 
-typical: ctrl
+typical: ctrl layout
 	mkdir -p build/typical
 	for bench in $(TYPICAL); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log 2>&1 & \
@@ -58,18 +77,18 @@ typical: ctrl
 	done; \
 	exit $$status
 
-signoff: ctrl
+signoff: ctrl layout
 	signoff run $(CONFIG)
 
 # == Block benches outside CI ================================================
 
-ron: ctrl
+ron: ctrl layout
 	signoff sim $(CONFIG) bsw_ron --corner ss_cold
 
-comp-mc: ctrl
+comp-mc: ctrl layout
 	signoff sim $(CONFIG) comp --corner ss_cold --samples 300
 
-blocks: ctrl
+blocks: ctrl layout
 	for bench in ota_ac ota_op bsw_track bsw_stress capdac_ron decode comp clkgen; do \
 	    for corner in tt ss_cold ff_hot; do \
 	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -97,7 +116,7 @@ clean:
 # == Whole check: the README's test command ==================================
 # Fails on a failed test or SIGNOFF FAIL; prints what is still pending.
 
-check: ctrl
+check: ctrl layout
 	$(PYTHON) -m pytest -q tests
 	failed=0; \
 	for config in $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml)); do \

@@ -26,17 +26,17 @@ xchn   sumn bhn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Sampling switches
 * ============================================================================
 * w = 10 keeps tracking distortion far below budget into 200 fF
-xssp  vinp bsp ph_s vdd vss havris_bsw w=10
-xs1p  vinp b1p ph_s vdd vss havris_bsw w=10
-xssn  vinn bsn ph_s vdd vss havris_bsw w=10
-xs1n  vinn b1n ph_s vdd vss havris_bsw w=10
+xssp  vinp bsp ph_s vdd vss havris_bsw10
+xs1p  vinp b1p ph_s vdd vss havris_bsw10
+xssn  vinn bsn ph_s vdd vss havris_bsw10
+xs1n  vinn b1n ph_s vdd vss havris_bsw10
 
 * ============================================================================
 * Flip switches
 * ============================================================================
 * w = 4 gives about 300 ohm at ss_cold, inside the hold loop
-xfp   vop  b1p ph_h vdd vss havris_bsw w=4
-xfn   von  b1n ph_h vdd vss havris_bsw w=4
+xfp   vop  b1p ph_h vdd vss havris_bsw4
+xfn   von  b1n ph_h vdd vss havris_bsw4
 
 * ============================================================================
 * Reference switches
@@ -59,17 +59,5 @@ xmhnn bhn ghn_n vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * w = 8 keeps Ron x 5 Cu near 0.4 ns at ss_cold.
 xmtp  sump ph_seb vrefp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtn  sumn ph_seb vrefp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* ============================================================================
-* wire load estimates
-* ============================================================================
-cw_sump sump vss 5f
-cw_sumn sumn vss 5f
-cw_bsp  bsp  vss 3f
-cw_bsn  bsn  vss 3f
-cw_b1p  b1p  vss 3f
-cw_b1n  b1n  vss 3f
-cw_bhp  bhp  vss 2f
-cw_bhn  bhn  vss 2f
 
 .ends havris_capdac

@@ -41,7 +41,7 @@ xm10  srcn   vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=35    l=1    ad=
 * Output short
 * ============================================================================
 * equalizes 0.6 V across 0.5 pF well within ph_x
-xshort outp outn ph_xs vdd vss havris_bsw w=4
+xshort outp outn ph_xs vdd vss havris_bsw4
 
 * ============================================================================
 * Switched-capacitor CMFB
@@ -57,8 +57,8 @@ xcrp  refc refp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcrn  refc refn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output side, bootstrapped onto the outputs and minimum devices to the references
-xsxp  outp  refp  ph_x vdd vss havris_bsw w=2
-xsxn  outn  refn  ph_x vdd vss havris_bsw w=2
+xsxp  outp  refp  ph_x vdd vss havris_bsw2
+xsxn  outn  refn  ph_x vdd vss havris_bsw2
 xmhp  refp   ph_hb    vrefp  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmhn  refn   ph_h     vrefn  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
@@ -91,16 +91,5 @@ xmsc  shb    ph_x     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=
 xmsd  shb    rst_n    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xmse  ph_xs  shb      vss    vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
 xmsf  ph_xs  shb      vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.487  as=0.487  pd=3.94   ps=3.94
-
-* ============================================================================
-* wire load estimates
-* ============================================================================
-cw_tail     tail     vss 3f
-cw_foldp    foldp    vss 5f
-cw_foldn    foldn    vss 5f
-cw_outp     outp     vss 5f
-cw_outn     outn     vss 5f
-cw_cm_drive cm_drive vss 3f
-cw_refc     refc     vss 1f
 
 .ends havris_ota

@@ -76,10 +76,13 @@ alter vswg dc = -0.3
 ac lin 1 100 100
 let a0_lo = db(v(outp) - v(outn))
 echo "a0_lo_db = $&a0_lo"
+set a0_lo_val = "$&a0_lo"
 alter vswg dc = 0.3
 ac lin 1 100 100
 let a0_hi = db(v(outp) - v(outn))
 echo "a0_hi_db = $&a0_hi"
+let a0_swing = ($a0_lo_val + a0_hi - abs($a0_lo_val - a0_hi))/2
+echo "a0_swing_db = $&a0_swing"
 alter vswg dc = 0
 
 * differential open loop
