@@ -48,11 +48,11 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-* Ten conversions after seven warm-ups, whole conversion periods
+* Ten conversions after nine warm-ups, whole conversion periods
 save i(vdd) i(vrp) i(vrn)
-tran 0.5n 1760n
+tran 0.5n 1960n
 let tconv = 2/@vpar2[dc]
-let from = 55n + 7*tconv
+let from = 55n + 9*tconv
 let to = from + 10*tconv
 meas tran ivdd avg i(vdd) from=$&from to=$&to
 meas tran irefp avg i(vrp) from=$&from to=$&to

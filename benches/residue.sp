@@ -52,9 +52,9 @@ rtpn  tp_n    0 100meg
 let vicm = @vpar1[dc]
 let tconv = 2/@vpar2[dc]
 let vr = @vrp[dc] - @vrn[dc]
-let warm = 7
-let levels = vector(35)
-let tags = vector(35)
+let warm = 9
+let levels = vector(37)
+let tags = vector(37)
 let i = 0
 while i < warm
   let levels[i] = 0.3

@@ -19,16 +19,16 @@ rclk  clk_s clk 50
 vrst  rst_s 0 pwl(0 0 30n 0 30.5n {vdd})
 rrst  rst_s rst_n 50
 
-* == Input: +FS from the eighth conversion, -FS from inside the first freeze =
+* == Input: +FS from the tenth conversion, -FS from inside the first freeze ==
 .param vfs = {vrefp - vrefn}
-vinp  inp_s 0 pwl(0 {vicm+0.15} 725n {vicm+0.15} 725.5n {vicm+vfs/2} 1092.5n {vicm+vfs/2} 1093n {vicm-vfs/2})
-vinn  inn_s 0 pwl(0 {vicm-0.15} 725n {vicm-0.15} 725.5n {vicm-vfs/2} 1092.5n {vicm-vfs/2} 1093n {vicm+vfs/2})
+vinp  inp_s 0 pwl(0 {vicm+0.15} 925n {vicm+0.15} 925.5n {vicm+vfs/2} 1292.5n {vicm+vfs/2} 1293n {vicm-vfs/2})
+vinn  inn_s 0 pwl(0 {vicm-0.15} 925n {vicm-0.15} 925.5n {vicm-vfs/2} 1292.5n {vicm-vfs/2} 1293n {vicm+vfs/2})
 rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
 * == Freeze for 0.5 us, twice, changing mid-phase ============================
-vfrz  frz_s 0 pwl(0 0 842.5n 0 843n {vdd} 1342.5n {vdd} 1343n 0
-+ 1592.5n 0 1593n {vdd} 2092.5n {vdd} 2093n 0)
+vfrz  frz_s 0 pwl(0 0 1042.5n 0 1043n {vdd} 1542.5n {vdd} 1543n 0
++ 1792.5n 0 1793n {vdd} 2292.5n {vdd} 2293n 0)
 rfrz  frz_s freeze 50
 
 * == Stage, test port idle ===================================================
@@ -49,7 +49,7 @@ rtpn  tp_n    0 100meg
 
 .control
 save v(vop) v(von) v(ph_hold)
-tran 0.5n 2260n
+tran 0.5n 2460n
 set wr_vecnames
 set wr_singlescale
 wrdata settle.dat v(vop) v(von) v(ph_hold)

@@ -45,9 +45,9 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-* 7 warm-up conversions, then the 64 that are measured
+* 9 warm-up conversions, then the 64 that are measured
 save v(vinp) v(vinn) v(xdut.ph_seb) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)
-tran 0.5n 7160n
+tran 0.5n 7360n
 set wr_vecnames
 set wr_singlescale
 wrdata thd.dat v(vinp) v(vinn) v(xdut.ph_seb) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)

@@ -183,9 +183,10 @@ from the runs that the named note records.
        so every CMFB capacitor starts at its settled charge (``doc/notes/ota-cmfb-preset.md``).
        The clock generator holds the first hold back until a whole sample and compare phase have
        run (``doc/notes/clkgen-first-hold.md``). No row bench sets a circuit node.
-     - ``startup`` bench: the residue is valid from the 5th conversion after reset at tt, the
-       7th at ss_cold and the 3rd at ff_hot. The residue, thd, settle and power benches warm up
-       for 7 conversions, and mc judges residues from its 7th conversion.
+     - ``startup`` bench: on the schematic the residue was valid from the 5th conversion after
+       reset at tt, the 7th at ss_cold and the 3rd at ff_hot; on the extracted core from the 5th,
+       9th and 4th (``doc/notes/startup-extracted.md``). The residue, thd, settle and power
+       benches warm up for 9 conversions, and mc judges residues from its 9th conversion.
    * - V3
      - high
      - The startup figure took the residue as valid once later holds agreed within 1 mV, which

@@ -135,17 +135,20 @@ def thd(folder, corner, samples=64, cycles=13):
 
 
 # Conversions of the mc bench: a window 30 mV either side of 0, +VR/2 and -VR/2
-# (the DOUT column of the comparator that decides there), then +-FS and 40 mV
-# either side of each threshold for the residue range.
+# (the DOUT column of the comparator that decides there), two more at VR/4
+# while the CMFB settles (nine conversions after reset at ss_cold, the startup
+# bench), then +-FS and 40 mV either side of each threshold for the residue
+# range.
 MC_WINDOW = 0.03
 MC_EDGE = 0.04
+MC_SETTLE = 2
 MC_COMPARATORS = ((0.0, 1), (0.5, 0), (-0.5, 2))
 
 
 def mc_plan(vr):
     window = [threshold * vr + side * MC_WINDOW for threshold, _ in MC_COMPARATORS for side in (1, -1)]
     edges = [threshold * vr + side * MC_EDGE for threshold, _ in MC_COMPARATORS for side in (1, -1)]
-    return np.array(window + [vr, -vr] + edges)
+    return np.array(window + [vr / 4] * MC_SETTLE + [vr, -vr] + edges)
 
 
 def mc(folder, corner):
@@ -165,8 +168,8 @@ def mc(folder, corner):
         above, below = bits[column][2 * index], bits[column][2 * index + 1]
         wrong += int(not above) + int(below)
 
-    window_count = 2 * len(MC_COMPARATORS)
-    vo = waves.at(time, waves.differential(table, VOP, VON), pairs[window_count:, 1])
+    judged = 2 * len(MC_COMPARATORS) + MC_SETTLE
+    vo = waves.at(time, waves.differential(table, VOP, VON), pairs[judged:, 1])
     peak = float(np.max(np.abs(vo)))
     return {
         "pass": int(wrong == 0 and peak <= 5 / 8 * corner.vr),

@@ -79,3 +79,56 @@ f0c0f27, which adds devices for the first hold after reset and leaves the compar
 input switches unchanged, sample 1 reads +3.75, -20.25 and +3.25 mV in place of -1.75, -10.25
 and +7.25 mV. One unconnected device added to the clock generator of this run also changed
 sample 1, to +8.25, -0.75 and +4.75 mV.
+
+## 5. Drawn cells (make layout)
+
+layout/draw_core.py draws havris_ota and havris_capdac from layers with klayout.db; `make
+layout` writes their GDS into build/gds, and `make layout-png` the pictures in doc/img. Each cell
+is two rows of devices facing one routing channel: NMOS, substrate taps and most MIMs below,
+PMOS in their n-wells above. Every net gets one metal2 track, in an order the script gives;
+lower-row pins reach it on metal1, upper-row pins on metal3, so no two pins can cross. Devices
+are drawn finger by finger from diffusion, poly, contacts and implants (layout/devices.py), with a
+tap wherever a diffusion would lie more than 11 um from one. The bootstrapped switches inside the
+two cells are drawn at their sizes, from the fixed-size copies of havris_bsw that
+tools/bsw_cells.py writes (cells/havris_bsw2, 4 and 10.spice); the comparator bank's and test
+gates' switches stay schematic.
+
+- **havris_ota.** The input pair is one diffusion of eight fingers of 12 um, A A B B B B A A on a
+  shared tail, with poly dummies at both ends. The folding sources and their CMFB share are
+  interleaved A B on a shared vdd source, and the cascodes stand in chunks A B B A about the
+  middle. The output short and the two CMFB output switches are columns of their own.
+- **havris_capdac.** The ten 7 x 7 um units sit on a 10 um pitch in a grid of 7 by 4 whose
+  outer ring is 18 dummies on one vss plate, each dummy's top plate tied to it. The row nearer
+  the channel holds the P side (S a, 1 a, H, 1 b, S b) and the row behind it the N side in the
+  same order, so C_S and C_1 of each side share the centre of their row, C_H sits on the axis,
+  and N mirrors P. Bottom plates leave on metal2 under the array; each row's top plates share a
+  metal4 strap. The P side's switches stand left of the array, the N side's right of it in
+  mirror order.
+
+The table gives the figures of `signoff run signoff/havris_ota.toml` and `signoff run
+signoff/havris_capdac.toml` on commit 1ca065b. DRC is the kit's KLayout deck and Magic's full
+rules; LVS is netgen against the cells' schematics; the rows run on Magic's extracted netlist,
+the OTA with the schematic havris_bias and the array with the schematic havris_decode, which stay
+schematic in the core too.
+
+| figure | havris_ota | havris_capdac |
+|---|---|---|
+| size (um) | 293.9 x 89.6 | 392.8 x 111.9 |
+| area (um2) | 26330 | 43929 |
+| DRC errors, KLayout and Magic | 0 | 0 |
+| LVS | 80 devices and 19 ports match | 110 devices and 22 ports match |
+| extracted wiring capacitance (fF) | 1479 | 1276 |
+
+Each drawn cell has one row of its own, the project's and not locked, at every corner.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ota_gain_swing: OTA gain, lower swing end (dB) | >= 66 | 70.30 | 67.30 | 70.13 |
+| capdac_tau: largest reference switch time constant (ns) | <= 0.5 | 0.374 | 0.445 | 0.359 |
+
+The same runs print the OTA's GBW into 0.75 pF as 110.6, 111.8 and 104.9 MHz (budget 110 MHz;
+the schematic gave 120.1, 121.1 and 113.9) and the array's worst time constant against 0.214,
+0.298 and 0.156 ns on the schematic: the drawn outputs carry about 105 fF of wiring each, and the
+bottom plates 50 to 70 fF. A planted fault in a copy of the script
+(tests/faults/capdac_strap_short.patch) shorts the two summing nodes, and LVS refuses it. The
+failures of the first cuts, with their fixes, are in doc/notes/layout-first-cut.md.

@@ -31,4 +31,5 @@ the upper rail through reset. With the preset above, the residue of the startup 
 scale, alternating sign) is within 1 mV of its settled value from the 5th conversion after reset
 at tt, the 7th at ss_cold and the 3rd at ff_hot. The node still sits about 20 mV from its settled
 level at tt, so the first holds after reset swing the output common mode before the refresh
-removes it; every bench warms up for 7 conversions.
+removes it; every bench warmed up for 7 conversions. On the extracted core ss_cold needs 9, and
+every bench now warms up for 9 (doc/notes/startup-extracted.md).
