@@ -117,6 +117,8 @@ Three make targets run them in sets and record nothing in CI.
 | `make blocks` | every block bench at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the five crossings of benches/crossings.toml, recorded in doc/crossings.md |
 | `make comp-mc` | the comparator bench, 300 mismatch samples at ss_cold, recorded in doc/blocks.md |
+| `make layout` | draws havris_ota and havris_capdac into build/gds (every target that simulates runs it first) |
+| `make layout-png` | the pictures of the drawn cells in doc/img, with their sizes |
 
 ## 4. Ports
 
@@ -184,13 +186,18 @@ project bench; both stand in `signoff/pending` (review_r10, review_s2).
 
 ## 5. Blocks
 
-Each leaf is one subcircuit a file in cells/.
+Each leaf is one subcircuit a file in cells/. havris_ota and havris_capdac are drawn by
+layout/draw_core.py (`make layout`, pictures in doc/img/), each with a configuration of its own
+(signoff/havris_ota.toml, signoff/havris_capdac.toml: DRC in KLayout and Magic, LVS, one row on
+the block); every row of signoff/havris.toml runs on their extracted netlists. The other cells
+stay schematic with estimated wire loads. doc/blocks.md section 5 gives the drawn cells' figures.
 
 | cell | function |
 |---|---|
-| havris_bsw | gate-bootstrapped nfet_01v8_lvt switch, size parameter w; 17 instances |
-| havris_capdac | C_S, C_1, C_H of both sides, sampling and flip switches, reference switches, top-plate reset |
-| havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB with its reset preset, output short |
+| havris_bsw | gate-bootstrapped nfet_01v8_lvt switch, size parameter w; 8 schematic instances (comparator inputs, test gates) |
+| havris_bsw2, havris_bsw4, havris_bsw10 | fixed-size copies of havris_bsw written by tools/bsw_cells.py, drawn inside the two cells below |
+| havris_capdac | C_S, C_1, C_H of both sides, sampling and flip switches, reference switches, top-plate reset; drawn |
+| havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB with its reset preset, output short; drawn |
 | havris_bias | bias from the ibias pin |
 | havris_comp | switched-capacitor dynamic-latch comparator, threshold set by wiring |
 | havris_decode | s1 and s2 from the decisions or the forced code, reference switch drivers, dout |
