@@ -90,8 +90,11 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
        every child) and 33 min on 8 idle cores, with gear integration and KLU, mc at the
        specification's 14 points and the testmode controller under Icarus: mc 5931 s, thd
        2030 s, startup 1725 s, residue 1021 s, testmode 674 s, settle 534 s, power 159 s,
-       stability 109 s, fault 127 s. The 3.3 core-hour and 30 min aims are still missed
-       (``ci_budget`` in ``signoff/pending``).
+       stability 109 s, fault 127 s. With the OTA and the array extracted and nine warm-up
+       conversions, the run of commit 7662f53 took 4.37 core-hours (15729 s) and 42 min: mc
+       8169 s, thd 2341 s, startup 1840 s, residue 1222 s, testmode 831 s, settle 669 s, power
+       221 s, stability 160 s, fault 191 s, drawn blocks 113 s. The 3.3 core-hour and 30 min aims
+       are still missed (``ci_budget`` in ``signoff/pending``).
    * - R9
      - medium
      - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal

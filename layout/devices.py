@@ -82,7 +82,7 @@ def via3(cell, x, y):
     square(cell, "m4", x, y, 0.50)
 
 
-def contact_column(cell, x, y0, y1, kind):
+def contact_column(cell, x, y0, y1):
     """licon, li, mcon and metal1 over a diffusion or tap column y0..y1."""
     n = max(1, int((y1 - y0 - 0.12 - CT) / 0.34) + 1)
     span = (n - 1) * 0.34 + CT
@@ -116,11 +116,12 @@ def gate_contact(cell, x, y):
 
 class Element:
     """A drawn element: its cell, height (top edge, where pins end), its
-    pins [(x, net)], its diffusion-like box for implants and its kind."""
+    pins [(x, net)], its kind, the box of its diffusion (for implants and
+    wells; None for a MIM) and whether it is a low-Vt device."""
 
-    def __init__(self, cell, height, pins, kind, core, body=None, lvt=False):
+    def __init__(self, cell, height, pins, kind, core, lvt=False):
         self.cell, self.height, self.pins = cell, height, pins
-        self.kind, self.core, self.body, self.lvt = kind, core, body, lvt
+        self.kind, self.core, self.lvt = kind, core, lvt
 
     def bbox(self):
         return self.cell.dbbox()
@@ -184,7 +185,7 @@ def mos(layout, name, kind, w, l, sd, gates, lvt=False, dummies=False):
     nets = list(dict.fromkeys(sd))
     ystrap = {n: ybar + BAR_W + 0.55 + k * STRAP_P for k, n in enumerate(nets)}
     for cx, n in zip(cols, sd):
-        my0, my1 = contact_column(cell, cx, 0, w, "diff")
+        my0, my1 = contact_column(cell, cx, 0, w)
         box(cell, "m1", cx - M1_W / 2, my0, cx + M1_W / 2, ystrap[n])
         via1(cell, cx, ystrap[n])
     # pins: gate nets at the left, then each strap net in its own slot
@@ -216,7 +217,7 @@ def tap(layout, name, kind, net, h=0.8):
     cell = layout.create_cell(name)
     wt = 0.41
     box(cell, "tap", 0, 0, wt, h)
-    my0, my1 = contact_column(cell, wt / 2, 0, h, "tap")
+    my0, my1 = contact_column(cell, wt / 2, 0, h)
     top = h + 2.0
     box(cell, "m1", wt / 2 - 0.145, my0, wt / 2 + 0.145, h + 0.6)
     via1(cell, wt / 2, h + 0.6)

@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import (Column, Element, Segment, box, label, mim, mos,  # noqa: E402
+from devices import (Column, Element, Segment, box, mim, mos,  # noqa: E402
                      place_columns, square, via2, via3)
 
 

@@ -9,8 +9,14 @@ ADC using a new front-end MDAC" (Gotoh, Ando, Iwata), section 2. A serial test p
 production tester force the decisions, freeze the hold and read the residue at two test pins.
 
 Every block is hand-written SPICE on nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1, and
-the test controller is SystemVerilog synthesised to sky130_fd_sc_hd. Nothing is drawn yet, so
-every figure below comes from the schematic with estimated wire loads.
+the test controller is SystemVerilog synthesised to sky130_fd_sc_hd. The OTA and the capacitor
+array with their switches are drawn (layout/draw_core.py): every row figure below comes from
+their extracted netlists, with the other cells schematic under estimated wire loads.
+
+![havris_ota](doc/img/havris_ota.png)
+![havris_capdac](doc/img/havris_capdac.png)
+
+havris_ota (top, 294 x 90 um) and havris_capdac (below, 393 x 112 um), from their GDS.
 
 ## 1. Block diagram
 
@@ -38,53 +44,59 @@ the references. C_H gives the half steps of K.
 The table below gives each row of the specification with its figure at each corner. Rows still
 open stand in `signoff/pending` with their reason.
 
-The figures come from the CI run of commit d222bbf (`bash .ci/run` in a clean clone with an empty
-HOME, 33 min on 8 cores), which ran `signoff run signoff/havris.toml` on the schematic netlists: the cells of cells/
-under top/havris_core.spice, or the macro with the controller for startup (its synthesised
-kit cells as transistors) and testmode (its synthesised netlist under Icarus, through kit buffer
-cells). No circuit has changed since that commit. The corners are tt (1.5 V, 27 C), ss_cold (ss,
-1.4 V, -20 C, high R and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
+The figures come from the CI run of commit 7662f53 (`bash .ci/run` in a clean clone with an empty
+HOME, 42 min on 8 cores), which ran `signoff run signoff/havris.toml` on Magic's extracted
+netlists of havris_ota and havris_capdac (wiring capacitance included) and the schematics of
+the other cells: the core of top/havris_core.spice, or the macro with the controller for startup
+(its synthesised kit cells as transistors) and testmode (its synthesised netlist under Icarus,
+through kit buffer cells). signoff's own table calls such a run "met on the schematic", since
+not every cell is drawn. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, -20 C, high R
+and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| residue_gain (V/V) | 1.992 to 2.008 | 1.9978 | 1.9975 | 1.9975 | met |
-| settling (mV) | <= 1.0 | 0.0015 | 0.015 | 0.015 | met |
-| thd (dBc) | <= -62 | -69.7 | -72.0 | -71.6 | met |
-| function_tt (LSB) | <= 2.0 | 0.14 | | | met |
-| function (LSB) | <= 2.0 | 0.14 | 0.17 | 0.16 | met |
+| residue_gain (V/V) | 1.992 to 2.008 | 1.9973 | 1.9971 | 1.9970 | met |
+| settling (mV) | <= 1.0 | 0.075 | 0.045 | 0.168 | met |
+| thd (dBc) | <= -62 | -67.5 | -70.2 | -69.0 | met |
+| function_tt (LSB) | <= 2.0 | 0.32 | | | met |
+| function (LSB) | <= 2.0 | 0.32 | 0.31 | 0.37 | met |
 | mc_yield, 40 samples | >= 0.975 | | 1.0 (40 of 40) | | met |
-| testmode (%) | <= 0.5 | 0.162 | 0.168 | 0.215 | met |
-| power (mW) | <= 1.0 | 0.336 | | | met |
-| power_stretch (mW) | <= 0.6 | 0.336 | | | met (stretch) |
-| hold_loop_stability (deg) | >= 60 | 75.3 | 74.8 | 75.9 | met |
-| cm_loop_stability (deg) | >= 45 | 69.7 | 64.4 | 73.6 | met |
-| startup (us) | <= 2.0 | 0.61 | 0.81 | 0.41 | met |
+| testmode (%) | <= 0.5 | 0.254 | 0.251 | 0.321 | met |
+| power (mW) | <= 1.0 | 0.366 | | | met |
+| power_stretch (mW) | <= 0.6 | 0.366 | | | met (stretch) |
+| hold_loop_stability (deg) | >= 60 | 77.3 | 76.7 | 77.8 | met |
+| cm_loop_stability (deg) | >= 45 | 73.0 | 68.0 | 75.7 | met |
+| startup (us) | <= 2.0 | 0.61 | 1.01 | 0.51 | met |
 | model_sndr, model_sndr_stretch, model_gain_agreement | | | | | model not built, pending |
 | ctrl_bench, ctrl_reset, ctrl_routing, ctrl_slack_slow, ctrl_slack_fast | | | | | not built, pending |
 
 In the mc run every decision 30 mV either side of each threshold was right in all 40 samples at
-ss_cold, and the residue stayed within 0.616 V of zero at full scale and 40 mV either side of each
+ss_cold, and the residue stayed within 0.613 V of zero at full scale and 40 mV either side of each
 threshold. The comparator's own Monte Carlo (300 samples at ss_cold, `make comp-mc`) gives
 threshold sigmas of 5.16, 5.95 and 5.57 mV and means within 0.5 mV (doc/blocks.md). The stability
 rows take the worst of seven cases: mid-scale, both swing ends, both redundancy edges, a frozen
 hold with the test pins on, and the refresh phase, which sets the CM row. The startup bench drives
 a full-scale input of alternating sign, and its residue is valid from the 5th conversion after
-reset at tt, the 7th at ss_cold and the 3rd at ff_hot, so every bench warms up for 7
-conversions. The testmode bench follows the tester's sequence of section 4. The gain printed
-beside THD, read at the sampling instant of a 2 MHz input, is 1.9935 at ss_cold against 1.9975
-from the residue stair, a difference not explained yet.
+reset at tt, the 9th at ss_cold and the 4th at ff_hot, so every bench warms up for 9
+conversions (doc/notes/startup-extracted.md). The testmode bench follows the tester's sequence of
+section 4. The gain printed beside THD, read at the sampling instant of a 2 MHz input, is 1.9926
+at ss_cold against 1.9971 from the residue stair, a difference not explained yet.
 
-The sign-off took 3.41 core-hours of CPU (12280 s, signoff and every child) and 33 min of wall
-time on 8 idle cores. That is over the 3.3 core-hour and 30 min aims, and stands in
-`signoff/pending` (ci_budget) with each bench's time. An earlier run of commit 20906fe gave the
-same row figures.
+Against the schematic (CI run of commit d222bbf) the drawn wiring moved residue_gain from 1.9978
+to 1.9973 at tt, function from 0.14 to 0.32 LSB, THD from -69.7 to -67.5 dBc at tt, testmode from
+0.162 to 0.254 % at tt and power from 0.336 to 0.366 mW.
 
-The blocks were measured by their own benches (`signoff sim`, outside CI). The OTA has 67.1 dB
-of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at ss_cold, the flip
-switch 304 Ohm at 1.2 V and ss_cold, and the sampling switch tracks a 2.4 Vpp 2 MHz sine at
--131.7 dBc THD at ss_cold. ph_hold falls at least 2.94 ns before the hold ends (ff, 1.6 V,
--20 C). These figures, with the benches that made them, are in doc/blocks.md, and the blocks at
-the crossings of the supply, temperature, process and passive ranges are in doc/crossings.md.
+The sign-off took 4.37 core-hours of CPU (15729 s, signoff and every child, over the three
+configurations) and 42 min of wall time on 8 idle cores. That is over the 3.3 core-hour and 30
+min aims, and stands in `signoff/pending` (ci_budget) with each bench's time.
+
+The blocks were measured by their own benches (`signoff sim`, outside CI). On the schematic the
+OTA has 67.1 dB of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at
+ss_cold; drawn, 67.3 dB and 111.8 MHz (doc/blocks.md section 5). The flip switch has 304 Ohm at
+1.2 V and ss_cold, and the sampling switch tracks a 2.4 Vpp 2 MHz sine at -131.7 dBc THD at
+ss_cold. ph_hold falls at least 2.94 ns before the hold ends (ff, 1.6 V, -20 C). These figures,
+with the benches that made them, are in doc/blocks.md, and the blocks at the crossings of the
+supply, temperature, process and passive ranges (on the schematic) are in doc/crossings.md.
 
 ## 3. Use
 
@@ -92,9 +104,10 @@ the crossings of the supply, temperature, process and passive ranges are in doc/
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
 The stage at typical, printing its power, settling, residue and THD figures. The four benches
-run side by side, one core each, and each prints as it ends. In one run on 8 cores the whole
-target took 711 s, set by the THD bench's 7.2 us transient. Power and settling ended after
-about 200 s and the residue after 380 s:
+run side by side, one core each, and each prints as it ends. In one run on 8 otherwise idle
+cores (commit 7662f53, drawn cells extracted) the whole target took 699 s, set by the THD
+bench's 7.4 us transient. Settling and power ended after about 200 s and the residue after
+350 s:
 
 ```
 make typical
