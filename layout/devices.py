@@ -226,6 +226,17 @@ def tap(layout, name, kind, net, h=0.8):
     return Element(cell, top, [(wt / 2, net)], "ptap" if kind == "p" else "ntap", (0, 0, wt, h))
 
 
+def via3_grid(cell, x, y, w, l):
+    """via3 on a 0.8 um grid over the capm box (x, y, w, l), each cut 0.7 um
+    inside its edges (the enclosure that passed both decks)."""
+    nx = max(1, int((w - 1.4 - 0.2) / 0.8) + 1)
+    ny = max(1, int((l - 1.4 - 0.2) / 0.8) + 1)
+    for i in range(nx):
+        for j in range(ny):
+            square(cell, "via3", x + w / 2 - (nx - 1) * 0.4 + i * 0.8,
+                   y + l / 2 - (ny - 1) * 0.4 + j * 0.8, 0.2)
+
+
 def mim(layout, name, top_net, bot_net, w, l):
     """A cap_mim_m3_1 of w x l um: capm on a metal3 bottom plate, top plate
     through via3 to metal4. The bottom plate leaves by a metal3 tail at the
@@ -234,14 +245,7 @@ def mim(layout, name, top_net, bot_net, w, l):
     cell = layout.create_cell(name)
     box(cell, "capm", 0, 0, w, l)
     box(cell, "m3", -0.2, -0.2, w + 0.2, l + 0.2)
-    # via3 grid 0.7 inside capm
-    nx = max(1, int((w - 1.4 - 0.2) / 0.8) + 1)
-    ny = max(1, int((l - 1.4 - 0.2) / 0.8) + 1)
-    x0 = w / 2 - (nx - 1) * 0.4
-    y0 = l / 2 - (ny - 1) * 0.4
-    for i in range(nx):
-        for j in range(ny):
-            square(cell, "via3", x0 + i * 0.8, y0 + j * 0.8, 0.2)
+    via3_grid(cell, 0.0, 0.0, w, l)
     box(cell, "m4", 0.0, 0.0, w, l)
     yi = l + 0.2 + 1.5 + 0.25
     xi = w - 0.4

@@ -19,7 +19,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (Column, Element, Segment, box, mim, mos,  # noqa: E402
-                     place_columns, square, via2, via3)
+                     place_columns, square, via2, via3, via3_grid)
 
 
 # ============================================================================
@@ -223,14 +223,6 @@ def cap_array(ly, name):
     top = y_edge + 1.0
     pins = []
 
-    def via3_grid(x, y, w, l):
-        nx = max(1, int((w - 1.4 - 0.2) / 0.8) + 1)
-        ny = max(1, int((l - 1.4 - 0.2) / 0.8) + 1)
-        for i in range(nx):
-            for j in range(ny):
-                square(cell, "via3", x + w / 2 - (nx - 1) * 0.4 + i * 0.8,
-                       y + l / 2 - (ny - 1) * 0.4 + j * 0.8, 0.2)
-
     # dummy ring: capm, one metal3 ring under them, shorting patches
     box(cell, "m3", -1.0, -1.0, xmax + 1.0, UNIT + 0.2)
     box(cell, "m3", -1.0, ymax - UNIT - 0.2, xmax + 1.0, ymax + 1.0)
@@ -272,7 +264,7 @@ def cap_array(ly, name):
             box(cell, "m3", xv - 0.25, y_edge, xv + 0.25, top)
             pins.append((xv, bot))
             box(cell, "m4", x, y, x + UNIT, y + UNIT)
-            via3_grid(x, y, UNIT, UNIT)
+            via3_grid(cell, x, y, UNIT, UNIT)
     # top-plate straps to the right, then to the channel edge
     for k, (j, (topnet, _, _)) in enumerate(sorted(rows.items(), reverse=True)):
         y = j * PITCH
