@@ -7,7 +7,8 @@ CONFIG  := signoff/havris.toml
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL    := build/ctrl
 
-.PHONY: all ctrl layout layout-png test typical signoff check ron comp-mc blocks crossings clean
+.PHONY: all ctrl ctrl-flow layout layout-png test typical signoff check ron comp-mc blocks crossings \
+        model-records datasheet-plots frozen-drift clean
 
 all: ctrl layout
 
@@ -35,6 +36,12 @@ $(CTRL)/havris_ctrl.spice: $(CTRL)/havris_ctrl.json tools/ctrl_spice.py
 $(CTRL)/havris_ctrl.vvp: rtl/havris_ctrl_cosim.v $(CTRL)/havris_ctrl.json
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s havris_ctrl_cosim -o $@ \
 	    rtl/havris_ctrl_cosim.v $(KIT_HD_V)/primitives.v $(KIT_HD_V)/sky130_fd_sc_hd.v $(CTRL)/havris_ctrl.v
+
+# The controller through the stock flow, RTL to routed GDS on two cores
+# (about three minutes). The run and its logs stay in build/ctrl_flow.
+
+ctrl-flow:
+	SIGNOFF_DIR=build/ctrl_flow $(PYTHON) tools/ctrl_flow.py
 
 # == Drawn core ==============================================================
 # layout/draw_core.py draws havris_ota and havris_capdac with klayout.db,
@@ -95,6 +102,13 @@ blocks: ctrl layout
 	    done; \
 	done
 
+# Drift of a frozen hold at ff_hot with the test gates closed, without and
+# with mismatch (doc/notes/frozen-hold-drift.md), about 40 min on two cores
+
+frozen-drift: ctrl layout
+	signoff sim $(CONFIG) frozen_drift --corner ff_hot --out build/frozen/nominal
+	signoff sim $(CONFIG) frozen_drift --corner ff_hot --samples 6 -j 2 --out build/frozen/mismatch
+
 # Each block's shortest bench at the crossings of benches/crossings.toml. A
 # bench that fails at one crossing does not stop the others, so the whole
 # record is made before the target fails.
@@ -109,6 +123,32 @@ crossings:
 	    $(PYTHON) tools/bench_times.py build/signoff/crossings.sim.$$bench/report.json; \
 	done; \
 	exit $$status
+
+# == Long records of the model ==============================================
+# The model bench at each corner, then SNDR against level and frequency and
+# a code-density ramp on each corner's parameters. Written to doc/model/
+# whether a record passes or fails.
+
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records: ctrl layout
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model-records/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m havris.model records $(foreach corner,$(MODEL_CORNERS),build/model-records/$(corner)/spec/model/$(corner)/parameters.json) \
+	    --out doc/model || status=1; \
+	exit $$status
+
+# == Datasheet figures =======================================================
+# Drawn into doc/img from a finished sign-off run. The loop-gain figure reads
+# the havris_ota run beside RUN, and the model figure the records above.
+
+RUN   ?= build/signoff/havris
+MODEL ?= doc/model
+
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(RUN) doc/img --model $(MODEL)
 
 clean:
 	rm -rf build

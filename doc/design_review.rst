@@ -101,15 +101,16 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
        pair would reject.
      - Stress limit per oxide pair: Vgs and Vgd always, Vgb only while off.
      - ``bsw_stress`` bench at every corner, outside CI. Full-scale input passes (Vgb while off
-       at most 1.62 V); over-range input (1.45 V) reads 1.815 V at tt and 1.818 V at ss_cold,
-       so the finding stays open.
+       at most 1.62 V). An input of 1.45 V read 1.815 V at tt and 1.818 V at ss_cold, so the
+       absolute maximum input is rated at 1.42 V (V8).
    * - R10
      - medium
      - A frozen hold lasts milliseconds; a boosted gate leaking 1 nA into 200 fF droops 5 V a
        millisecond.
      - Every switch that is on in a frozen hold keeps its drive for 1 ms at ff_hot.
-     - Open: no project bench yet. A 1 ms run outside the project at ff_hot, with a w = 4
-       switch held on, showed the boosted Vgs falling by 0.07 to 0.08 V.
+     - ``frozen_drift`` bench (V7): at ff_hot the flip switches' boosted Vgs falls by up to
+       0.39 V/ms and the test gates' by 0.13 V/ms in the first microseconds of a frozen hold, so
+       the 1 ms aim is not met; the datasheet states a read window of 0.2 ms instead.
 
 2. Findings of the second review
 ================================
@@ -143,7 +144,9 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
        0.5 % test limit, and the 4 us testmode bench cannot see it.
      - The tester's read window is stated in the datasheet; an ff_hot check with mismatch
        extrapolates the drift of the summing and CMFB nodes to its end.
-     - Open: not built yet, listed in ``signoff/pending``.
+     - ``frozen_drift`` bench at ff_hot, nominal and six mismatch samples (V7): residue drift up
+       to 4.7 mV/ms, output common mode up to 4.5 mV/ms, so the step error holds 0.5 % for
+       0.23 ms; the datasheet states a read window of 0.2 ms.
 
 3. Findings in the stage as built
 =================================
@@ -151,7 +154,8 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
 A review of the first landed netlists reproduced six cases by simulation, numbered V1 to V6. Each
 was fixed at its cause and no limit was eased. Figures in the last column come from the CI runs
 of commits 20906fe and d222bbf on the schematic netlists, which gave the same row figures, or
-from the runs that the named note records.
+from the runs that the named note records. Two later cases, V7 and V8, are covered by ratings in
+the datasheet, from block benches run on the extracted core and the schematic switch.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +229,21 @@ from the runs that the named note records.
        is read at the rising crossing of ph_seb, the gate of the top-plate reset
        (``doc/notes/thd-fundamental-bin.md``).
      - ``tests/test_measure.py`` and ``tests/test_post.py``: a 29-cycle record fails.
+   * - V7
+     - medium
+     - In a frozen hold the summing and CMFB nodes float and the boosted gates of the switches
+       that stay on droop; the README stated a 1 ms read window with no figure behind it.
+     - The datasheet states the read window that the drift allows, 0.2 ms, and the tester's
+       sequence reads within it; the circuit is unchanged. Refreshing the boosted gates from clk
+       while frozen is the change that would lengthen it (doc/notes/frozen-hold-drift.md).
+     - ``frozen_drift`` bench at ff_hot on the extracted core, nominal and six mismatch samples:
+       read window 0.27 ms nominal and 0.23 ms worst, set by residue drift up to 4.7 mV/ms and
+       flip-gate droop up to 0.39 V/ms; a four times stricter run agreed within 0.4 %.
+   * - V8
+     - medium
+     - The sampling switch's main device sees 1.815 V from gate to body while off at an input of
+       1.45 V (tt; 1.818 V at ss_cold), over the 1.8 V oxide rating.
+     - The absolute maximum input is rated at 1.42 V a pin in the datasheet; the switch is
+       unchanged.
+     - ``bsw_stress`` bench, over-range case 0.1 to 1.42 V at w = 2: Vgb while off 1.768, 1.481
+       and 1.733 V at tt, ss_cold and ff_hot, every other oxide pair at or below 1.72 V.

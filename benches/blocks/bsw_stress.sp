@@ -43,13 +43,14 @@ set pol = ( -1      1       -1      1       -1      1       -1      -1      1   
 let limit_on = 0.4
 
 * ============================================================================
-* Full scale (0.15 to 1.35 V), over range (0.1 to 1.45 V), then full scale
+* Full scale (0.15 to 1.35 V), over range to the absolute maximum input
+* (0.1 to 1.42 V), then full scale
 * with out reset before each turn-on
 * ============================================================================
 let supply = @vdd[dc]
 foreach case 1 2 3
   if $case = 2
-    alter @vsrc[sin] = [ 0.775 0.675 1.1e6 ]
+    alter @vsrc[sin] = [ 0.76 0.66 1.1e6 ]
   end
   if $case = 3
     alter @vsrc[sin] = [ 0.75 0.6 1.1e6 ]

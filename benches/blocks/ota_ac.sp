@@ -90,6 +90,9 @@ ac dec 20 10 10g
 let adif = v(outp) - v(outn)
 let mag = db(adif)
 let phs = 180/pi*cph(adif)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac.dat mag phs
 meas ac a0_db find mag at=100
 meas ac fu when mag=0
 let gbw_mhz = fu/1e6

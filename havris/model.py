@@ -1,0 +1,601 @@
+# ----------------------------------------------------------------------------
+# model.py   Sample-by-sample pipeline model of the Havris stage
+# ----------------------------------------------------------------------------
+"""Pipeline model of the Havris stage with an ideal back end.
+
+Usage: python3 -m havris.model
+       python3 -m havris.model records PARAMETERS.json [...] --out FOLDER
+
+Without arguments the stage is extracted at the corner of $SIGNOFF_DIR
+(build/model/ when unset), and its figures are printed as 'name = value'.
+With 'records', long SNDR and linearity records are written for each
+parameter file. Any failure ends with a non-zero exit status.
+"""
+
+import argparse
+import dataclasses
+import importlib
+import json
+import math
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import measure
+
+SAMPLE_RATE = 10e6
+BITS = 10
+CODES = 2 ** BITS
+SEED = 2024
+
+LEVEL_DBFS = -0.5
+FREQUENCY_HZ = 2e6
+SAMPLES = 8192
+
+# The OTA table must reach the residue that comparator offsets can give
+SWING = 5 / 8
+
+
+# == Parameters ==============================================================
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    """Parameters of the first stage at one corner (volts and ns)."""
+
+    corner: str
+    vr: float
+    charge_gain: float
+    beta: float
+    ota_output: tuple[float, ...]
+    ota_input: tuple[float, ...]
+    tau_ns: float
+    slew_v_per_ns: float
+    hold_ns: float
+    thresholds: tuple[float, float, float]
+    switch_input: tuple[float, ...]
+    switch_delay_ns: tuple[float, ...]
+    sample_noise_v: float
+    hold_noise_v: float
+    # C_S / C_1 and C_H / C_1 as the array is built; empty: from the charge gain
+    reference_gain: tuple[float, ...] = ()
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ValueError("corner must be a non-empty string")
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.type is float:
+                object.__setattr__(self, field.name, _number(field.name, value))
+            elif field.name != "corner":
+                object.__setattr__(self, field.name, _table(field.name, value))
+
+        positive = {"vr": self.vr, "charge_gain": self.charge_gain, "beta": self.beta,
+                    "slew_v_per_ns": self.slew_v_per_ns, "hold_ns": self.hold_ns}
+        for name, value in positive.items():
+            if value <= 0:
+                raise ValueError(f"{name} must be positive, not {value}")
+        if self.beta > 1:
+            raise ValueError(f"beta of {self.beta} exceeds 1")
+        for name in ("tau_ns", "sample_noise_v", "hold_noise_v"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"{name} must not be negative")
+
+        _ascending("ota_output", self.ota_output, strict=True)
+        _ascending("switch_input", self.switch_input, strict=True)
+        _ascending("thresholds", self.thresholds, strict=True)
+        # A flat stretch of the input is infinite gain; a falling one is a sign error
+        _ascending("ota_input", self.ota_input, strict=False)
+        _paired("ota_output", self.ota_output, "ota_input", self.ota_input)
+        _paired("switch_input", self.switch_input, "switch_delay_ns", self.switch_delay_ns)
+        if len(self.reference_gain) not in (0, 2) or min(self.reference_gain, default=1) <= 0:
+            raise ValueError(f"reference_gain must be empty or two positive ratios, not {self.reference_gain}")
+        if len(self.thresholds) != 3:
+            raise ValueError(f"three thresholds are needed, {len(self.thresholds)} given")
+        if min(self.switch_delay_ns) < 0:
+            raise ValueError("a tracking delay is negative")
+        reach = SWING * self.vr * (1 - 1e-6)
+        if self.ota_output[0] > -reach or self.ota_output[-1] < reach:
+            raise ValueError(f"the OTA table spans {self.ota_output[0]:.3f} to {self.ota_output[-1]:.3f} V, "
+                             f"not the +-{SWING * self.vr:.3f} V of the residue")
+
+    def to_json(self):
+        return json.dumps(dataclasses.asdict(self), indent=2, allow_nan=False) + "\n"
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except (TypeError, json.JSONDecodeError) as error:
+            raise measure.MeasureError(f"stage parameters are not JSON ({error})") from None
+        if not isinstance(data, dict):
+            raise measure.MeasureError("stage parameters are not a JSON object")
+        names = [field.name for field in dataclasses.fields(cls)]
+        missing = [name for name in names if name not in data]
+        unknown = [name for name in data if name not in names]
+        if missing or unknown:
+            raise measure.MeasureError(f"stage parameters miss {missing} and have unknown {unknown}")
+        return cls(**data)
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return float(value)
+
+
+def _table(name, values):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__iter__"):
+        raise ValueError(f"{name} must be a list of numbers, not {values!r}")
+    return tuple(_number(name, value) for value in values)
+
+
+def _ascending(name, values, strict):
+    if len(values) < 2:
+        raise ValueError(f"{name} needs two or more entries")
+    steps = np.diff(values)
+    if np.any(steps <= 0) if strict else np.any(steps < 0):
+        raise ValueError(f"{name} is not in ascending order")
+
+
+def _paired(first, one, second, other):
+    if len(one) != len(other):
+        raise ValueError(f"{first} has {len(one)} entries and {second} {len(other)}")
+
+
+def ideal_stage(vr=1.2, corner="ideal"):
+    """A stage of exact charge gain and thresholds, infinite gain, no noise or delay."""
+    swing = np.linspace(-vr, vr, 5)
+    return Stage(corner=corner, vr=vr, charge_gain=2.0, beta=0.36,
+                 ota_output=tuple(swing), ota_input=(0.0,) * swing.size,
+                 tau_ns=0.0, slew_v_per_ns=1e9, hold_ns=47.0,
+                 thresholds=(-vr / 2, 0.0, vr / 2),
+                 switch_input=(-vr, vr), switch_delay_ns=(0.0, 0.0),
+                 sample_noise_v=0.0, hold_noise_v=0.0)
+
+
+def noiseless(stage):
+    return dataclasses.replace(stage, sample_noise_v=0.0, hold_noise_v=0.0)
+
+
+# == First stage =============================================================
+
+class Conversion(NamedTuple):
+    vin_sampled: np.ndarray
+    k: np.ndarray
+    vo_static: np.ndarray
+    vo: np.ndarray
+    settling_error_v: np.ndarray
+
+
+def _line(x, xp, fp):
+    """Piecewise-linear interpolation, the end segments extended beyond the table."""
+    x, xp, fp = np.asarray(x, dtype=float), np.asarray(xp, dtype=float), np.asarray(fp, dtype=float)
+    y = np.interp(x, xp, fp)
+    below = fp[0] + (x - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0])
+    above = fp[-1] + (x - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
+    return np.where(x < xp[0], below, np.where(x > xp[-1], above, y))
+
+
+def ota_input_at(stage, vo):
+    """Differential input the OTA needs for the output vo."""
+    return _line(vo, stage.ota_output, stage.ota_input)
+
+
+def decide(stage, vin):
+    """K of each sample against the three thresholds."""
+    vin = np.asarray(vin, dtype=float)
+    above = sum((vin > threshold).astype(float) for threshold in stage.thresholds)
+    return above - 1.5
+
+
+def switch_signs(k):
+    """s1 (C_S) and s2 (C_H) of the charge plan, each +-1, from K = s1 + s2 / 2."""
+    k = np.asarray(k, dtype=float)
+    s1 = np.where(k > 0, 1.0, -1.0)
+    return s1, 2 * (k - s1)
+
+
+def reference_weights(stage):
+    """C_S / C_1 and C_H / C_1.
+
+    The extraction gives both from the array as built. Without them, both
+    plates that take the references are taken as units of the array that
+    also sets the charge gain G = 1 + C_S / C_1, so C_S / C_1 = G - 1, and
+    C_H is half of C_S. A ratio error thus moves the reference steps with
+    the gain.
+    """
+    if stage.reference_gain:
+        return stage.reference_gain
+    ratio = stage.charge_gain - 1
+    return ratio, ratio / 2
+
+
+def static_residue(stage, vin, k):
+    """Settled residue of vo + ota_input(vo) / beta = G vin - (C_S s1 + C_H s2) / C_1 VR.
+
+    The left side is piecewise linear and rising in vo, so it is inverted
+    exactly on the table's knots.
+    """
+    s1, s2 = switch_signs(k)
+    sampled, held = reference_weights(stage)
+    target = stage.charge_gain * np.asarray(vin, dtype=float) - (sampled * s1 + held * s2) * stage.vr
+    output = np.asarray(stage.ota_output)
+    knots = output + np.asarray(stage.ota_input) / stage.beta
+    return _line(target, knots, output)
+
+
+def settle(stage, final):
+    """Residue at the end of hold and its signed error against the final value.
+
+    The hold starts from zero. The output slews until it is within slew x tau
+    of the final value and then settles with the single pole.
+    """
+    final = np.asarray(final, dtype=float)
+    size = np.abs(final)
+    linear = stage.slew_v_per_ns * stage.tau_ns
+    slewing_ns = np.maximum(size - linear, 0.0) / stage.slew_v_per_ns
+    left_ns = stage.hold_ns - slewing_ns
+    start = np.minimum(size, linear)
+
+    if stage.tau_ns > 0:
+        decay = np.exp(-np.maximum(left_ns, 0.0) / stage.tau_ns)
+    else:
+        decay = np.zeros_like(size)
+    short = np.where(left_ns > 0, start * decay, size - stage.slew_v_per_ns * stage.hold_ns)
+    error = -np.sign(final) * short
+    return final + error, error
+
+
+def convert(stage, vin, slope_v_per_ns=0.0, rng=None):
+    """First-stage conversion of each sample.
+
+    vin is the differential input at the sampling instant and slope its rate
+    of change. The sampled input lags by the tracking delay at its level, to
+    first order, and beyond the switch table the end delays are held. Noise
+    is drawn from rng, and none is added without one.
+    """
+    vin = np.asarray(vin, dtype=float)
+    delay = np.interp(vin, stage.switch_input, stage.switch_delay_ns)
+    sampled = vin - delay * slope_v_per_ns
+    if rng is not None:
+        sampled = sampled + rng.normal(0.0, stage.sample_noise_v, vin.shape)
+
+    k = decide(stage, sampled)
+    final = static_residue(stage, sampled, k)
+    vo, error = settle(stage, final)
+    if rng is not None:
+        vo = vo + rng.normal(0.0, stage.hold_noise_v, vin.shape)
+    return Conversion(sampled, k, final, vo, error)
+
+
+# == Back end ================================================================
+
+def _pipeline(vr):
+    """Gain and thresholds of each back-end stage, in order."""
+    return ((2, (-vr / 4, vr / 4)),
+            (2, (-vr / 4, vr / 4)),
+            (4, tuple(step * vr / 8 for step in (-5, -3, -1, 1, 3, 5))),
+            (4, tuple(step * vr / 8 for step in (-5, -3, -1, 1, 3, 5))))
+
+
+def back_end(residue, vr):
+    """Estimate of the residue from an ideal back end.
+
+    The back end is ideal: two 1.5-bit stages, two 2.5-bit stages and a 3-bit
+    flash, each with range +-VR. Every error shown by the model is therefore
+    the first stage's. Digital correction adds each decision at its weight.
+    """
+    value = np.asarray(residue, dtype=float)
+    estimate = np.zeros_like(value)
+    weight = 1.0
+    for gain, thresholds in _pipeline(vr):
+        decision = sum((value > threshold).astype(float) for threshold in thresholds) - len(thresholds) / 2
+        weight /= gain
+        estimate += decision * vr * weight
+        value = gain * value - decision * vr
+
+    step = vr / 4
+    flash = np.clip(np.floor((value + vr) / step), 0, 7)
+    return estimate + ((flash + 0.5) * step - vr) * weight
+
+
+def codes_of(stage, k, vo):
+    """10-bit output codes over -VR..+VR from the first stage's K and residue."""
+    vin = (k * stage.vr + back_end(vo, stage.vr)) / 2
+    return np.clip(np.floor((vin + stage.vr) / measure.lsb(stage.vr)), 0, CODES - 1).astype(int)
+
+
+# == Records =================================================================
+
+def _is_prime(number):
+    return number > 1 and all(number % divisor for divisor in range(2, math.isqrt(number) + 1))
+
+
+def coherent_cycles(frequency_hz, samples):
+    """The prime cycle count nearest to frequency_hz in a record of samples."""
+    wanted = frequency_hz * samples / SAMPLE_RATE
+    for distance in range(samples // 2):
+        for cycles in (math.floor(wanted) - distance, math.ceil(wanted) + distance):
+            if 2 <= cycles < samples / 2 and _is_prime(cycles) and samples % cycles:
+                return cycles
+    raise measure.MeasureError(f"no prime cycle count fits {samples} samples near {frequency_hz:g} Hz")
+
+
+class SineRecord(NamedTuple):
+    codes: np.ndarray
+    conversion: Conversion
+    cycles: int
+    frequency_hz: float
+    amplitude_v: float
+
+
+def sine_record(stage, amplitude_dbfs=LEVEL_DBFS, frequency_hz=FREQUENCY_HZ, samples=SAMPLES, seed=SEED):
+    """Coherent sine at amplitude_dbfs of the +-VR full scale, through the stage."""
+    cycles = coherent_cycles(frequency_hz, samples)
+    amplitude = stage.vr * 10 ** (amplitude_dbfs / 20)
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples + 0.3
+    frequency = cycles * SAMPLE_RATE / samples
+    vin = amplitude * np.sin(phase)
+    slope = amplitude * 2 * np.pi * frequency * np.cos(phase) * 1e-9
+    conversion = convert(stage, vin, slope, np.random.default_rng(seed))
+    return SineRecord(codes_of(stage, conversion.k, conversion.vo), conversion, cycles, frequency, amplitude)
+
+
+def sndr_db(stage, amplitude_dbfs=LEVEL_DBFS, frequency_hz=FREQUENCY_HZ, samples=SAMPLES, seed=SEED):
+    """SNDR of the output codes for a coherent sine."""
+    record = sine_record(stage, amplitude_dbfs, frequency_hz, samples, seed)
+    return measure.sndr_db(record.codes, record.cycles)
+
+
+class ResidueFit(NamedTuple):
+    vo: np.ndarray
+    k: np.ndarray
+    gain: float
+
+
+def residue_gain(stage, vin):
+    """End-of-hold residue and K at DC inputs, with the least-squares gain.
+
+    DC inputs have no tracking error, and no noise is added, so the gain
+    holds the charge gain, the finite OTA gain and incomplete settling.
+    """
+    conversion = convert(stage, vin)
+    return ResidueFit(conversion.vo, conversion.k, measure.gain_fit(vin, conversion.vo, conversion.k))
+
+
+def static_gain(stage, vin):
+    """Least-squares gain of the settled residue, without settling error."""
+    conversion = convert(stage, vin)
+    return measure.gain_fit(vin, conversion.vo_static, conversion.k)
+
+
+def gain_agreement_pp(model_gain, transistor_gain):
+    """Difference of the two residue gains in percentage points of the nominal 2."""
+    return 100 * abs(model_gain - transistor_gain) / 2
+
+
+def settling_error_lsb(error_v, vr):
+    """Worst settling error of the residue, referred to the input, in LSB."""
+    error_v = np.asarray(error_v, dtype=float)
+    if error_v.size == 0 or not np.all(np.isfinite(error_v)):
+        raise measure.MeasureError("settling errors are missing or not finite")
+    return float(np.max(np.abs(error_v)) / 2 / measure.lsb(vr))
+
+
+class Linearity(NamedTuple):
+    codes: np.ndarray
+    dnl: np.ndarray
+    inl: np.ndarray
+    worst_dnl: float
+    worst_inl: float
+    missing: int
+
+
+def inl_dnl(codes, count=CODES):
+    """DNL and INL in LSB from a code-density test of a ramp.
+
+    The end codes take the over-range and are left out. INL is the running
+    sum of DNL, so it lies on the end-point line of the inner codes.
+    """
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise measure.MeasureError("no codes")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+        raise measure.MeasureError("codes must be whole numbers")
+    if codes.min() < 0 or codes.max() > count - 1:
+        raise measure.MeasureError(f"codes outside 0..{count - 1}")
+    hits = np.bincount(codes.astype(int), minlength=count)[1:-1].astype(float)
+    if hits.mean() < 4:
+        raise measure.MeasureError(f"{hits.mean():.1f} hits a code are too few for a code-density test")
+    dnl = hits / hits.mean() - 1
+    inl = np.cumsum(dnl)
+    return Linearity(np.arange(1, count - 1), dnl, inl, float(np.max(np.abs(dnl))),
+                     float(np.max(np.abs(inl))), int(np.sum(hits == 0)))
+
+
+def ramp_codes(stage, hits=64, seed=SEED, overrange=0.02):
+    """Codes of a slow ramp over +-VR with a little over-range, about hits a code."""
+    span = 2 * stage.vr * (1 + overrange)
+    samples = int(round(hits * CODES * (1 + overrange)))
+    vin = np.linspace(-span / 2, span / 2, samples)
+    slope = span / samples * SAMPLE_RATE * 1e-9
+    conversion = convert(stage, vin, slope, np.random.default_rng(seed))
+    return codes_of(stage, conversion.k, conversion.vo)
+
+
+# == Sign-off figures ========================================================
+
+def _stair(stair):
+    try:
+        vin, k, vo = (np.asarray(stair[name], dtype=float) for name in ("vin", "k", "vo"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"the transistor stair lacks vin, k or vo ({error})") from None
+    if not (vin.shape == k.shape == vo.shape) or vin.ndim != 1:
+        raise measure.MeasureError("the transistor stair's arrays differ in length")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(k)) and np.all(np.isfinite(vo))):
+        raise measure.MeasureError("the transistor stair holds values that are not finite")
+    return vin, k, vo
+
+
+def figures(stage, stair):
+    """Sign-off figures of the model at one corner, in print order."""
+    vin, k, vo = _stair(stair)
+    record = sine_record(stage)
+    clean = measure.sndr_db(sine_record(noiseless(stage)).codes, record.cycles)
+    sndr = measure.sndr_db(record.codes, record.cycles)
+    model = residue_gain(stage, vin).gain
+    transistors = measure.gain_fit(vin, vo, k)
+    hold_at_input = stage.hold_noise_v / stage.charge_gain
+    return {
+        "sndr_db": sndr,
+        "sndr_no_noise_db": clean,
+        "enob": (sndr - 1.76) / 6.02,
+        "input_dbfs": LEVEL_DBFS,
+        "input_mhz": record.frequency_hz / 1e6,
+        "gain_model": model,
+        "gain_transistors": transistors,
+        "gain_agreement_pp": gain_agreement_pp(model, transistors),
+        "noise_estimate_uv": math.hypot(stage.sample_noise_v, hold_at_input) * 1e6,
+        "sample_noise_uv": stage.sample_noise_v * 1e6,
+        "hold_noise_uv": stage.hold_noise_v * 1e6,
+        "gain_error_static_pct": 100 * (static_gain(stage, vin) - 2) / 2,
+        "settling_error_lsb": settling_error_lsb(record.conversion.settling_error_v, stage.vr),
+    }
+
+
+def signoff(environment):
+    folder = Path(environment.get("SIGNOFF_DIR") or "build/model")
+    folder.mkdir(parents=True, exist_ok=True)
+    extract = importlib.import_module("havris.extract")
+    parameters, stair = extract.run(folder, environment)
+    stage = Stage(**parameters)
+    (folder / "parameters.json").write_text(stage.to_json())
+
+    results = figures(stage, stair)
+    bad = [name for name, value in results.items() if not math.isfinite(value)]
+    if bad:
+        raise measure.MeasureError(f"figures not finite: {', '.join(bad)}")
+    print(f"# model figures at corner {stage.corner}, ideal back end")
+    for name, value in results.items():
+        if name == "noise_estimate_uv":
+            print("# noise figures are estimates from .noise, hold noise at the residue")
+        print(f"{name} = {value:.6g}")
+
+
+# == Long records ============================================================
+
+RECORD_LEVELS = np.arange(-40.0, 0.1, 2.0)
+RECORD_FREQUENCIES_MHZ = (0.1, 0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 4.95)
+
+
+def _write_csv(path, header, rows):
+    lines = [",".join(header)] + [",".join(f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _level_record(stage, path):
+    rows = []
+    for level in RECORD_LEVELS:
+        record = sine_record(stage, level)
+        rows.append((level, record.frequency_hz / 1e6, measure.sndr_db(record.codes, record.cycles)))
+    _write_csv(path, ("level_dbfs", "frequency_mhz", "sndr_db"), rows)
+    best = max(rows, key=lambda row: row[2])
+    return f"peak {best[2]:.2f} dB at {best[0]:.0f} dBFS"
+
+
+def _frequency_record(stage, path):
+    rows = []
+    for frequency in RECORD_FREQUENCIES_MHZ:
+        record = sine_record(stage, LEVEL_DBFS, frequency * 1e6)
+        rows.append((record.frequency_hz / 1e6, LEVEL_DBFS, measure.sndr_db(record.codes, record.cycles)))
+    _write_csv(path, ("frequency_mhz", "level_dbfs", "sndr_db"), rows)
+    worst = min(rows, key=lambda row: row[2])
+    return f"lowest {worst[2]:.2f} dB at {worst[0]:.3f} MHz ({LEVEL_DBFS} dBFS)"
+
+
+def _linearity_record(stage, path):
+    result = inl_dnl(ramp_codes(stage))
+    _write_csv(path, ("code", "dnl_lsb", "inl_lsb"), zip(result.codes, result.dnl, result.inl))
+    return f"DNL {result.worst_dnl:.3f} LSB, INL {result.worst_inl:.3f} LSB, {result.missing} missing codes"
+
+
+RECORDS = (("SNDR against level", "sndr_level", _level_record),
+           ("SNDR against frequency", "sndr_frequency", _frequency_record),
+           ("INL and DNL, code density", "linearity", _linearity_record))
+
+
+def records(parameters, out):
+    """Writes the long records of each parameter file; True when all were written."""
+    out.mkdir(parents=True, exist_ok=True)
+    text = ["# Havris model records", "",
+            "Generated by `make model-records` (python3 -m havris.model records); do not edit.", "",
+            "The records come from the pipeline model of the first stage with an ideal back end at "
+            f"{SAMPLE_RATE / 1e6:.0f} MS/s, one set for each parameter file. SNDR is read from coherent "
+            f"records of {SAMPLES} samples, and linearity from a code-density ramp of about 64 hits a code. "
+            "The noise in the parameters is an estimate from .noise.", ""]
+    complete = True
+    used = set()
+    for number, path in enumerate(parameters, 1):
+        path = Path(path)
+        try:
+            stage = Stage.from_json(path.read_text())
+            corner, failure = stage.corner, None
+        except (OSError, ValueError, TypeError, measure.MeasureError) as error:
+            stage, corner, failure = None, path.stem, f"parameters unreadable ({error})"
+
+        prefix = corner if corner not in used else f"{corner}_{number}"
+        used.add(prefix)
+        text += [f"## {number}. Corner {corner} ({path.name})", "",
+                 "The records of this corner are listed in the following table.", "",
+                 "| record | result | file | status |", "|---|---|---|---|"]
+        for title, name, run in RECORDS:
+            target = out / f"{prefix}_{name}.csv"
+            try:
+                if failure:
+                    raise measure.MeasureError(failure)
+                result, status = run(stage, target), "written"
+            except Exception as error:
+                complete = False
+                result, status = str(failure or error).replace("|", "/"), "failed"
+                target.unlink(missing_ok=True)
+            text.append(f"| {title} | {result} | {target.name if target.exists() else 'none'} | {status} |")
+        text.append("")
+
+    (out / "records.md").write_text("\n".join(text))
+    return complete
+
+
+# == Command =================================================================
+
+def main(arguments=None, environment=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    environment = os.environ if environment is None else environment
+
+    if arguments and arguments[0] == "records":
+        parser = argparse.ArgumentParser(prog="python3 -m havris.model records")
+        parser.add_argument("parameters", nargs="+", type=Path)
+        parser.add_argument("--out", required=True, type=Path)
+        options = parser.parse_args(arguments[1:])
+        if records(options.parameters, options.out):
+            return 0
+        print(f"error: model: some records failed; see {options.out / 'records.md'}", file=sys.stderr)
+        return 1
+
+    if arguments:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        signoff(environment)
+    except Exception as error:
+        print(f"error: model: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
