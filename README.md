@@ -77,6 +77,12 @@ and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
 | ctrl_slack_slow (ns) | >= 0 | 0.996 | | | met |
 | ctrl_slack_fast (ns) | >= 0 | 0.248 | | | met |
 
+The model rows come from `signoff sim signoff/havris.toml model` at each corner on commit
+0bf1af4, which simulates the model's blocks and a 17-conversion run of the core on the same
+extracted netlists, and the controller rows from `signoff sim` of ctrl_bench, ctrl_reset and
+ctrl_flow on the same files. Section 9 of the datasheet gives the model's parameters, its noise
+estimate and its long records.
+
 In the mc run every decision 30 mV either side of each threshold was right in all 40 samples at
 ss_cold, and the residue stayed within 0.613 V of zero at full scale and 40 mV either side of each
 threshold. The comparator's own Monte Carlo (300 samples at ss_cold, `make comp-mc`) gives

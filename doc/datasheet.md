@@ -1,0 +1,359 @@
+# Havris datasheet
+
+Havris is the first stage of a 10-bit, 10 MS/s pipelined ADC for image-sensor readout, a SKY130
+hard macro that runs from one 1.5 V supply (1.4 to 1.6 V, -20 to 85 C). It is a 2-bit MDAC with
+merged sample-and-hold: the differential input of 2.4 Vpp is sampled straight onto the capacitor
+array by bootstrapped switches, so no S/H amplifier is needed, and the OTA swings only half the
+input range. The technique follows "A 1.0-V 10-b 30-MS/s 3.4-mW rail-to-rail pipelined ADC using
+a new front-end MDAC" (Gotoh, Ando, Iwata), section 2. A serial test port lets a production tester
+force the decisions, freeze a hold and read the residue at two test pins.
+
+## 1. Function
+
+The stage computes the residue VO = 2 VIN - K VR, with VR = vrefp - vrefn = 1.2 V, from a
+differential input VIN in [-VR, +VR]. Three comparators at 0 and +-VR/2 choose K, and the
+decisions leave the macro on dout[2:0] = {K1, DO, K2}. The next stage samples VO while ph_hold
+is high.
+
+| VIN | DO K1 K2 | K | VO |
+|---|---|---|---|
+| above +VR/2 | 1 1 1 | +1.5 | 2 VIN - 1.5 VR |
+| 0 to +VR/2 | 1 0 1 | +0.5 | 2 VIN - 0.5 VR |
+| -VR/2 to 0 | 0 0 1 | -0.5 | 2 VIN + 0.5 VR |
+| below -VR/2 | 0 0 0 | -1.5 | 2 VIN + 1.5 VR |
+
+VO stays within +-VR/2 for ideal thresholds. A comparator offset moves VO towards the redundancy
+edge of 5/8 VR (0.375 V a side), which the OTA's gain covers, and the back end corrects it.
+
+```
+             vrefp vrefn                                    ibias
+               |     |                                        |
+ vinp ---+--[bsw]--+ C_S, C_1 --+-- sump --+   +------------+ havris_bias
+ vinn ---|--[bsw]--+ C_H (x2)   +-- sumn --+---| havris_ota |--- vop, von --> next stage
+         |          havris_capdac  ^  flip  |   | SC CMFB    |        |
+         |                         +--------|---+------------+    [bsw] test gates --> tp_p, tp_n
+         +--[bsw]x3 ------> havris_comp x3 --> DO K1 K2 --> havris_decode --> reference switches
+                                                                   |         --> dout[2:0]
+ clk, rst_n --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
+ tck tdi tcs --> havris_ctrl (kit cells) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
+```
+
+Per side the array holds C_S = C_1 = 200 fF and C_H = 100 fF of 100 fF MIM units. C_S and C_1
+sample the input for a quarter of the conversion period, the comparators decide in the next
+quarter, and in the half-period hold C_1 flips to the output while C_S and C_H go to the
+references. The OTA's outputs are shorted and its switched-capacitor CMFB refreshed outside the
+hold, so every hold starts from zero.
+
+## 2. Ports
+
+The macro has the ports below. Every bench loads them as the table states.
+
+| pin | dir | level | notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.4 to 1.6 V | one supply for the analog cells and the controller's kit cells |
+| vinp, vinn | in | 0.75 +- 0.6 V | 2.4 Vpp differential, 50 Ohm a side in the benches |
+| vrefp, vrefn | in | 1.35 V, 0.15 V | reference charge counts in power |
+| ibias | in | 10 uA into the pin | only bias input |
+| clk | in | CMOS, 20 MHz | two clk periods a conversion; 0.5 ns edges through 50 Ohm in the benches |
+| rst_n | in | CMOS | resets the phase divider and the controller |
+| vop, von | out | 0.75 +- 0.3 V | residue, 0.5 pF a side in every bench |
+| dout[2:0] | out | CMOS | {K1, DO, K2}, valid through the hold |
+| ph_hold | out | CMOS | hold phase; falls at least 2 ns before the residue changes |
+| tck, tdi, tcs | in | CMOS | serial test port: shift on tck rising while tcs is low, update on tcs rising |
+| tdo | out | CMOS | read-back of the shift register |
+| tp_p, tp_n | out | analog | residue through bootstrapped test gates, for a tester's DC measure |
+
+The test word is six bits, shifted first bit first, so the first bit ends in bit 5.
+
+| bit | name | function |
+|---|---|---|
+| 5 | force_en | the forced code replaces the comparators' decisions |
+| 4 | fdo | forced DO |
+| 3 | fk1 | forced K1 |
+| 2 | fk2 | forced K2 |
+| 1 | freeze | freezes a hold: ph_h stays high once it has begun |
+| 0 | tp_en | connects vop and von to tp_p and tp_n |
+
+## 3. Production test
+
+The controller closes the test gates only while the stage converts and holds the freeze off for
+12 clk cycles (600 ns) after they close, while the 10 pF tester pins charge. A new forced code
+drops the freeze, is applied in the following sample cycle and is frozen in a freshly sampled
+hold, so a code never changes inside a frozen hold. A tester follows this sequence with clk
+running at 20 MHz. Edges are the rising clk edges after tcs rises, and the residue is
+tp_p - tp_n.
+
+1. After rst_n rises, shift a word with force_en = 1, the first code, freeze = 1 and tp_en = 1.
+2. Read tp_p - tp_n from 425 ns after ph_hold rises, within the read window below.
+3. For each further code, shift its word while the present hold is read, and finish the read
+   before the fourth edge after tcs rises.
+4. Change the input only while a hold is frozen and after its read.
+5. To sample the same code again, shift it once with freeze = 0 and then with freeze = 1.
+
+The table gives the timing of that sequence.
+
+| event | time |
+|---|---|
+| test gates close after the first word | 3rd edge after tcs rises |
+| first frozen hold starts | 16th or 17th edge after tcs rises |
+| present frozen hold ends after a word with a new code | 4th edge after tcs rises |
+| frozen hold of the new code starts | 5th edge after tcs rises |
+| read of a frozen hold | from 425 ns after ph_hold rises to the end of the read window |
+
+In a frozen hold the summing nodes and the CMFB node float, refresh has stopped, and the boosted
+gates of the flip switches and the test gates hold their drive only by their boost charge. The
+read window is the time after the freeze within which the step between two forced codes still
+holds 0.5 % of VR. The frozen_drift bench measures the drift at ff_hot, the corner of the
+highest leakage, on the whole core with the test pins loaded, once without mismatch and in six
+mismatch samples (`make frozen-drift`, on the netlists of section 5). The table gives the worst
+rates and the windows they allow.
+
+| figure | nominal | worst of 6 samples | window (ms) |
+|---|---|---|---|
+| residue drift (mV/ms) | 0.04 | 4.69 | 0.23 |
+| output common-mode drift (mV/ms) | 3.5 | 4.5 | 11 |
+| flip switch gate droop (V/ms) | 0.38 | 0.39 | 0.26 |
+| test gate droop (V/ms) | 0.12 | 0.13 | 0.75 |
+
+The residue window takes the 2.15 mV left of the 6 mV step limit after the testmode bench's
+worst step error (0.321 %), shared between two reads in separate frozen holds whose drifts can
+differ in sign. The common-mode window takes 50 mV of OTA headroom and the gate windows 0.1 V of
+Vgs. A tester must therefore finish each read within 0.2 ms of the freeze. The gate rates are
+those of the first 4 us and slow as the boost charge drains, so the gate windows are lower
+bounds.
+
+## 4. Operating conditions and ratings
+
+The stage meets every row of section 5 over the operating conditions below.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 1.4 | 1.5 | 1.6 | V |
+| temperature | -20 | 27 | 85 | C |
+| vrefp - vrefn | | 1.2 | | V |
+| input common mode | | 0.75 | | V |
+| ibias | | 10 | | uA |
+| clk | | 20 | | MHz |
+| load on vop, von | | 0.5 | | pF |
+
+The absolute maximum ratings below must never be exceeded, even for an instant. Between the
+operating conditions and these ratings the figures of section 5 are not guaranteed.
+
+| parameter | rating | source |
+|---|---|---|
+| vinp, vinn | 0.1 to 1.42 V | bsw_stress bench: main switch Vgb while off 1.768, 1.481 and 1.733 V at tt, ss_cold and ff_hot against 1.8 V |
+| vdd | 1.6 V | highest supply simulated; the kit's 1.8 V devices are rated 1.8 V |
+
+The input rating comes from the bootstrapped switch at its smallest width (w = 2), whose boost
+ratio is the highest. At 1.45 V the main switch's gate-to-body voltage while off read 1.815 V at
+tt and 1.818 V at ss_cold, over the 1.8 V oxide rating. At 1.42 V every oxide pair of the cell
+stays at or below 1.768 V (Vgs 1.67 V, Vgd 1.71 V, Vgb while off 1.768 V) at every corner. The
+bench swept 0.1 to 1.42 V, so inputs below 0.1 V were not simulated.
+
+## 5. Electrical characteristics
+
+The table gives every row of the specification at each locked corner: tt (1.5 V, 27 C), ss_cold
+(ss, 1.4 V, -20 C, high R and C) and ff_hot (ff, 1.6 V, 85 C, low R and C). The margin is the
+worst corner's distance to the limit. The source says what was simulated: "extracted" means the
+whole core with havris_ota and havris_capdac as Magic's extracted netlists (wiring capacitance
+included) and every other cell schematic with estimated wire loads; "model" means the pipeline
+model of section 9 fed by block runs at that corner; "logic" means the controller's RTL and
+netlist.
+
+The transistor rows come from the CI run of commit ed6cd8d (`bash .ci/run` in a clean clone with
+an empty HOME), whose netlists commit 0bf1af4 simulates unchanged. The model rows come from
+`signoff sim signoff/havris.toml model --corner CORNER` at each corner on commit 0bf1af4, and the
+controller rows from `signoff sim` of the ctrl_bench, ctrl_reset and ctrl_flow benches on the
+same RTL, benches and flow files.
+
+| row | limit | tt | ss_cold | ff_hot | margin | source |
+|---|---|---|---|---|---|---|
+| residue gain (V/V) | 1.992 to 2.008 | 1.99727 | 1.99711 | 1.99700 | 0.00500 | extracted |
+| settling error at end of hold (mV) | <= 1 | 0.075 | 0.045 | 0.168 | 0.83 | extracted |
+| THD, 2.4 Vpp at 2.03 MHz (dBc) | <= -62 | -67.5 | -70.2 | -69.0 | 5.5 | extracted |
+| function at typical (LSB) | <= 2 | 0.32 | | | 1.68 | extracted |
+| function (LSB) | <= 2 | 0.32 | 0.31 | 0.37 | 1.63 | extracted |
+| Monte Carlo yield, 40 samples | >= 0.975 | | 1.0 (40 of 40) | | 0.025 | extracted |
+| test-mode step error (%) | <= 0.5 | 0.254 | 0.251 | 0.321 | 0.179 | extracted |
+| power (mW) | <= 1.0 | 0.366 | | | 0.634 | extracted |
+| power, stretch (mW) | <= 0.6 | 0.366 | | | 0.234 | extracted |
+| hold loop phase margin (deg) | >= 60 | 77.3 | 76.7 | 77.8 | 16.7 | extracted |
+| CM loop phase margin (deg) | >= 45 | 73.0 | 68.0 | 75.7 | 23.0 | extracted |
+| start-up (us) | <= 2 | 0.61 | 1.01 | 0.51 | 0.99 | extracted |
+| model SNDR, -0.5 dBFS at 2.0 MHz (dB) | >= 54 at ss_cold | 60.34 | 60.39 | 60.04 | 6.39 | model |
+| model SNDR, stretch (dB) | >= 57.5 | 60.34 | 60.39 | 60.04 | 2.54 | model |
+| model against transistors, residue gain (pp) | <= 0.1 | 0.016 | 0.016 | 0.024 | 0.076 | model |
+| controller bench, failed checks | 0 | 0 | | | | logic |
+| controller reset test, unknown outputs | 0 | 0 | | | | logic |
+| controller routing violations | 0 | 0 | | | | logic |
+| controller slack at the slow corner (ns) | >= 0 | 0.996 | | | 0.996 | logic |
+| controller slack at the fast corner (ns) | >= 0 | 0.248 | | | 0.248 | logic |
+
+The function row is the worst reconstruction error over a full-scale stair with points 10 mV
+either side of each threshold. The test-mode row follows the sequence of section 3 with 10 pF
+and 100 MOhm on each test pin. The start-up row is the time from 90 % of vdd until every residue
+is within 1 mV of its settled value, with the controller's kit cells as transistors. The
+controller's rows have no transistor corner: its bench and reset test run once in Icarus, and
+its flow judges slack with the kit's ss_100C_1v40 and ff_n40C_1v65 Liberty and a 5 % derate.
+
+## 6. Monte Carlo and crossings
+
+The Monte Carlo row runs 40 mismatch samples of the whole core at ss_cold. In every sample each
+decision 30 mV either side of each threshold was right, and the residue stayed within 0.613 V of
+zero at full scale and 40 mV either side of each threshold. The comparator bench alone, with 300
+samples at ss_cold (`make comp-mc`, schematic), gives the thresholds below.
+
+| comparator | mean (mV) | sigma (mV) | least, greatest (mV) | budget |
+|---|---|---|---|---|
+| 0 | +0.37 | 5.16 | -15.75, +15.25 | mean within +-5, sigma <= 7 |
+| +VR/2 | -0.46 | 5.95 | -16.75, +15.25 | mean within +-5, sigma <= 7 |
+| -VR/2 | +0.06 | 5.57 | -16.25, +20.25 | mean within +-5, sigma <= 7 |
+
+The blocks were also run at five crossings of supply, temperature, process and passives that the
+locked corners do not pair (`make crossings`, schematic, doc/crossings.md). Two budgets of the
+plan are missed there and stand in `signoff/pending`. At 1.4 V and 85 C the OTA gives 59.4 dB
+(ff) and 60.5 dB (ss) of gain over +-0.3 V a side against 66 dB, while residue gain and function
+are still met (1.9969 and 1.9959, 0.21 and 0.31 LSB). The +-VR/2 thresholds sit 6.25 mV and
+5.25 mV from ideal at two crossings against the 5 mV mean budget, far inside the 30 mV of the
+Monte Carlo row.
+
+## 7. Power
+
+The power row is vdd I(vdd) + vrefp |I(vrefp)| + vrefn |I(vrefn)| + vdd ibias, averaged over the
+conversions of a full-scale 2 MHz sine at tt. The first table splits it by source, from the same
+run as section 5.
+
+| source | power (mW) |
+|---|---|
+| vdd | 0.341 |
+| vrefp | 0.009 |
+| vrefn | 0.001 |
+| ibias | 0.015 |
+| total | 0.366 |
+
+The second table gives the blocks that have a bench of their own, at tt on the schematic. The
+rest of the vdd power goes to the switch drivers, bootstrap circuits and decode, which were not
+measured apart.
+
+| block | power (mW) | bench |
+|---|---|---|
+| OTA with bias and ibias | 0.274 | ota_ac (CMFB switches then w = 1) |
+| clock generator with its loads | 0.032 | clkgen |
+| comparator bank | 0.016 | comp, at ss_cold |
+
+## 8. Layout
+
+havris_ota and havris_capdac are drawn by layout/draw_core.py and pass DRC in KLayout and Magic
+and LVS in their own configurations (signoff/havris_ota.toml and signoff/havris_capdac.toml).
+The other cells are schematic.
+
+| cell | size (um) | area (um2) | devices (LVS) |
+|---|---|---|---|
+| havris_ota | 293.9 x 89.6 | 26330 | 80 |
+| havris_capdac | 392.8 x 111.9 | 43929 | 110 |
+
+Each cell has two rows of devices facing one routing channel with one metal2 track a net. The
+OTA's input pair is one diffusion, fingers A A B B B B A A, and the array's ten units sit in a
+7 x 4 common-centroid grid inside a ring of 18 dummies.
+
+![havris_ota](img/havris_ota.png)
+![havris_capdac](img/havris_capdac.png)
+
+## 9. System model
+
+The model (havris/model.py) converts sample by sample. The first stage tracks the input with the
+sampling switch's input-dependent delay, adds the sampled noise, decides K against the three
+simulated thresholds, and solves the hold's charge balance
+
+    VO + Vid(VO) / beta = G VIN - (s1 C_S + s2 C_H) / C_1 VR
+
+where Vid(VO) is the OTA's simulated input for each output over +-5/8 VR, G the charge gain of the
+array and s1, s2 the reference signs. The hold starts from zero, slews and then settles with one
+pole until ph_hold falls, and the hold noise is added. An ideal back end of two 1.5-bit stages,
+two 2.5-bit stages and a 3-bit flash with digital correction completes the 10-bit code, so every
+error shown is the first stage's.
+
+Its parameters come from the model bench itself at each corner (`python3 -m havris.model` as a
+signoff command bench), which simulates the blocks through signoff's header and netlist, so the
+OTA and the array are their extracted netlists. The OTA bench (benches/model/ota.sp) gives the DC
+transfer over the swing, the GBW into 0.75 pF, the slew rate, the input capacitance and the
+input-to-output coupling, and the input noise density. The array's capacitances are read from
+its extracted netlist, at the MIM unit value that the OTA bench simulates. The switch bench
+(benches/model/switch.sp) gives the sampling switch's on-resistance from 0.15 to 1.35 V and the
+kT/C noise of one sampling network from .noise. The comparator bench gives the thresholds, and a
+17-conversion run of the core (benches/model/core_gain.sp, 9 warm-up conversions and two points
+in each segment) gives the hold length and the transistors' residue gain. The table gives the
+parameters at each corner, from the runs of section 5.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| feedback factor beta | 0.281 | 0.290 | 0.270 |
+| charge gain G | 1.99885 | 1.99906 | 1.99859 |
+| OTA gain at mid swing | 4326 | 3425 | 4253 |
+| OTA gain at the redundancy edge, 0.375 V a side | 2006 | 931 | 1898 |
+| OTA GBW into 0.75 pF (MHz) | 110.6 | 111.8 | 104.9 |
+| hold loop time constant (ns) | 5.13 | 4.91 | 5.62 |
+| differential slew rate (V/ns) | 0.080 | 0.076 | 0.083 |
+| hold length (ns) | 49.97 | 49.87 | 49.98 |
+| thresholds -VR/2, 0, +VR/2 (mV) | -600.25, +0.25, +600.25 | -599.75, +0.25, +599.75 | -601.75, -0.25, +601.75 |
+| sampling network tracking delay (ps) | 23.8 to 23.9 | 27.7 to 27.8 | 21.5 to 21.6 |
+| sampled noise, input-referred (uV rms, estimate) | 124 | 114 | 135 |
+| hold noise at the residue (uV rms, estimate) | 406 | 366 | 459 |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so both noise
+figures are estimates from .noise. The sampled noise is the integrated output noise of the
+sampling switch's main device, its gate a supply above the input, into 200 fF. The hold noise is
+the OTA's input noise density from 1 kHz to 10 GHz, divided by beta and filtered by one pole at
+beta times the GBW; the feedback network's own kT/C and the top-plate reset switch are left out.
+Together they give 238, 215 and 266 uV rms at the input, against 677 uV of 10-bit quantisation.
+
+The model's figures at each corner are in section 5. Without noise the model gives 60.78, 60.74 and
+60.51 dB at -0.5 dBFS, against 61.46 dB for an ideal 10-bit quantiser at that level. The static
+gain error is -0.142, -0.151 and -0.160 %, and the worst settling error of the record is 0.008,
+0.006 and 0.018 LSB. The model's residue gain on the transistors' stair points is 1.9970,
+1.9969 and 1.9965 against 1.9973, 1.9972 and 1.9970 from the transistors.
+
+The longer records are made by `make model-records` and written to doc/model/records.md, with a
+CSV file for each record. The table gives their results from the same parameters.
+
+| record | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| peak SNDR against level, -40 to 0 dBFS (dB) | 60.83 at 0 dBFS | 60.87 at 0 dBFS | 60.50 at 0 dBFS |
+| lowest SNDR from 0.1 to 4.95 MHz at -0.5 dBFS (dB) | 60.29 | 60.35 | 59.98 |
+| DNL, code density (LSB) | 0.360 | 0.328 | 0.485 |
+| INL, code density (LSB) | 0.371 | 0.387 | 0.435 |
+| missing codes | 0 | 0 | 0 |
+
+## 10. Figures
+
+The figures are drawn by tools/datasheet_plots.py (`make datasheet-plots`) from the run folders
+named under each. The transistor figures come from the CI run of commit ed6cd8d, the loop gain
+from `signoff run signoff/havris_ota.toml`, the thresholds from `make comp-mc` and the model
+figure from doc/model.
+
+![residue transfer](img/residue_transfer.png)
+
+Residue transfer of the extracted core at each corner from the residue bench, with the error
+against the ideal 2 VIN - K VR.
+
+![spectrum](img/spectrum.png)
+
+Spectrum of the reconstructed input (VO + K VR) / 2 at tt from the thd bench, 64 coherent samples
+of a 2.4 Vpp sine at 2.03 MHz.
+
+![loop gain](img/loop_gain.png)
+
+Open-loop gain and phase of the drawn havris_ota with havris_bias, 0.75 pF a side. The hold loop
+closes at beta times this gain.
+
+![thresholds](img/thresholds.png)
+
+Comparator thresholds of 300 mismatch samples at ss_cold (schematic).
+
+![Monte Carlo residue](img/mc_residue.png)
+
+Residue at plus and minus full scale in the 40 samples of the Monte Carlo row.
+
+![model SNDR](img/model_sndr.png)
+
+Model SNDR against input level at each corner.
