@@ -243,20 +243,25 @@ def loop_gain(ota_run, out, corners=CORNERS):
 SAMPLE = re.compile(r"^\w+_sample_(\d+)$")
 
 
+def samples(bench):
+    """Mismatch sample folders of a bench, in sample order; two or more."""
+    numbered = []
+    for folder in bench.glob("*_sample_*"):
+        match = SAMPLE.match(folder.name)
+        if match:
+            numbered.append((int(match.group(1)), folder))
+    if len(numbered) < 2:
+        raise PlotError(f"{bench}: {len(numbered)} Monte Carlo samples, 2 or more needed")
+    return [folder for _, folder in sorted(numbered)]
+
+
 def mc_residue(run, out):
     """Histogram of the mc samples' full-scale residues.
 
     The mc bench prints no comparator thresholds, only the checks of its
     windows, so the picture shows the residue at +-FS against its ideal VR / 2.
     """
-    numbered = []
-    for folder in (Path(run) / "spec" / "mc").glob("*_sample_*"):
-        match = SAMPLE.match(folder.name)
-        if match:
-            numbered.append((int(match.group(1)), folder))
-    folders = [folder for _, folder in sorted(numbered)]
-    if len(folders) < 2:
-        raise PlotError(f"{Path(run) / 'spec' / 'mc'}: {len(folders)} Monte Carlo samples, 2 or more needed")
+    folders = samples(Path(run) / "spec" / "mc")
     positive, negative, passed, wrong = [], [], 0, 0
     corners = set()
     for folder in folders:
@@ -295,14 +300,7 @@ THRESHOLDS = (("thn_mv", "-VR/2", "tab:red"), ("th0_mv", "0", "tab:blue"), ("thp
 
 def thresholds(comp_run, out):
     """Histogram of the comparator thresholds over a comp bench Monte Carlo run."""
-    numbered = []
-    for folder in (Path(comp_run) / "spec" / "comp").glob("*_sample_*"):
-        match = SAMPLE.match(folder.name)
-        if match:
-            numbered.append((int(match.group(1)), folder))
-    folders = [folder for _, folder in sorted(numbered)]
-    if len(folders) < 2:
-        raise PlotError(f"{Path(comp_run) / 'spec' / 'comp'}: {len(folders)} Monte Carlo samples, 2 or more needed")
+    folders = samples(Path(comp_run) / "spec" / "comp")
     values = {name: [] for name, _, _ in THRESHOLDS}
     corners = set()
     for folder in folders:
