@@ -45,8 +45,9 @@ The table below gives each row of the specification with its figure at each corn
 open stand in `signoff/pending` with their reason. The datasheet (doc/datasheet.md) gives every
 row with its margin and source, the ratings, the tester's sequence and the model.
 
-The figures come from the CI run of commit 7662f53 (`bash .ci/run` in a clean clone with an empty
-HOME, 42 min on 8 cores), which ran `signoff run signoff/havris.toml` on Magic's extracted
+The figures come from the CI run of commit cd73fea (`bash .ci/run` in a clean clone with an empty
+HOME, 42 min on 8 cores), which gave SIGNOFF PASS for all three configurations with every planted
+fault caught. It ran `signoff run signoff/havris.toml` on Magic's extracted
 netlists of havris_ota and havris_capdac (wiring capacitance included) and the schematics of
 the other cells: the core of top/havris_core.spice, or the macro with the controller for startup
 (its synthesised kit cells as transistors) and testmode (its synthesised netlist under Icarus,
@@ -77,11 +78,10 @@ and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
 | ctrl_slack_slow (ns) | >= 0 | 0.996 | | | met |
 | ctrl_slack_fast (ns) | >= 0 | 0.248 | | | met |
 
-The model rows come from `signoff sim signoff/havris.toml model` at each corner on commit
-0bf1af4, which simulates the model's blocks and a 17-conversion run of the core on the same
-extracted netlists, and the controller rows from `signoff sim` of ctrl_bench, ctrl_reset and
-ctrl_flow on the same files. Section 9 of the datasheet gives the model's parameters, its noise
-estimate and its long records.
+The model rows come from the same run's model bench, which simulates the model's blocks and a
+17-conversion run of the core on the same extracted netlists, and the controller rows from its
+ctrl_bench, ctrl_reset and ctrl_flow benches. Section 9 of the datasheet gives the model's
+parameters, its noise estimate and its long records.
 
 In the mc run every decision 30 mV either side of each threshold was right in all 40 samples at
 ss_cold, and the residue stayed within 0.613 V of zero at full scale and 40 mV either side of each
@@ -99,8 +99,8 @@ Against the schematic (CI run of commit d222bbf) the drawn wiring moved residue_
 to 1.9973 at tt, function from 0.14 to 0.32 LSB, THD from -69.7 to -67.5 dBc at tt, testmode from
 0.162 to 0.254 % at tt and power from 0.336 to 0.366 mW.
 
-The sign-off took 4.37 core-hours of CPU (15729 s, signoff and every child, over the three
-configurations) and 42 min of wall time on 8 idle cores. That is over the 3.3 core-hour and 30
+The sign-off took 4.48 core-hours of CPU (16137 s, signoff and every child, over the three
+configurations) and 42 min of wall time on 8 idle cores. That is over the 3.6 core-hour and 30
 min aims, and stands in `signoff/pending` (ci_budget) with each bench's time.
 
 The blocks were measured by their own benches (`signoff sim`, outside CI). On the schematic the
@@ -234,7 +234,8 @@ stay schematic with estimated wire loads. doc/blocks.md section 5 gives the draw
 | havris_comp | switched-capacitor dynamic-latch comparator, threshold set by wiring |
 | havris_decode | s1 and s2 from the decisions or the forced code, reference switch drivers, dout |
 | havris_clkgen | divide-by-2, non-overlapping phases, ph_hold, freeze; no hold before the first sample after reset |
-| havris_ctrl | rtl/havris_ctrl.sv, synthesised by `make ctrl` to build/ctrl/havris_ctrl.spice (kit cells) and build/ctrl/havris_ctrl.vvp (Icarus) |
+| havris_ctrl | rtl/havris_ctrl.sv, synthesised by `make ctrl` to build/ctrl/havris_ctrl.spice (kit cells) and build/ctrl/havris_ctrl.vvp (Icarus); its testbench and reset test (rtl/tb/) run under Icarus by tools/ctrl_sim.py, and tools/ctrl_flow.py takes it through the stock OpenROAD flow (flow/havris_ctrl/) |
 
-The design review of the plan and its coverage are in doc/design_review.rst, and each design
-failure met on the way has a note in doc/notes/.
+The pipeline model is havris/model.py, with the block runs that give its parameters in
+havris/extract.py and benches/model/. The design review of the plan and its coverage are in
+doc/design_review.rst, and each design failure met on the way has a note in doc/notes/.

@@ -160,11 +160,10 @@ included) and every other cell schematic with estimated wire loads; "model" mean
 model of section 9 fed by block runs at that corner; "logic" means the controller's RTL and
 netlist.
 
-The transistor rows come from the CI run of commit ed6cd8d (`bash .ci/run` in a clean clone with
-an empty HOME), whose netlists commit 0bf1af4 simulates unchanged. The model rows come from
-`signoff sim signoff/havris.toml model --corner CORNER` at each corner on commit 0bf1af4, and the
-controller rows from `signoff sim` of the ctrl_bench, ctrl_reset and ctrl_flow benches on the
-same RTL, benches and flow files.
+Every row comes from the CI run of commit cd73fea (`bash .ci/run` in a clean clone with an empty
+HOME), which gave SIGNOFF PASS. The transistor rows are identical to those of the CI run of commit
+ed6cd8d on the same netlists, and the model and controller rows to the `signoff sim` runs of the
+same files made before it.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
@@ -231,15 +230,15 @@ run as section 5.
 | ibias | 0.015 |
 | total | 0.366 |
 
-The second table gives the blocks that have a bench of their own, at tt on the schematic. The
-rest of the vdd power goes to the switch drivers, bootstrap circuits and decode, which were not
-measured apart.
+The second table gives the blocks that have a bench of their own, each from that bench alone.
+The rest of the vdd power goes to the switch drivers, bootstrap circuits and decode, which were
+not measured apart.
 
-| block | power (mW) | bench |
-|---|---|---|
-| OTA with bias and ibias | 0.274 | ota_ac (CMFB switches then w = 1) |
-| clock generator with its loads | 0.032 | clkgen |
-| comparator bank | 0.016 | comp, at ss_cold |
+| block | power (mW) | corner | bench and netlist |
+|---|---|---|---|
+| OTA with bias and ibias | 0.273 | tt | ota_ac, extracted OTA (`signoff run signoff/havris_ota.toml`) |
+| clock generator with its loads | 0.032 | tt | clkgen, schematic (doc/blocks.md) |
+| comparator bank | 0.016 | ss_cold | comp, schematic |
 
 ## 8. Layout
 
@@ -326,10 +325,10 @@ CSV file for each record. The table gives their results from the same parameters
 
 ## 10. Figures
 
-The figures are drawn by tools/datasheet_plots.py (`make datasheet-plots`) from the run folders
-named under each. The transistor figures come from the CI run of commit ed6cd8d, the loop gain
-from `signoff run signoff/havris_ota.toml`, the thresholds from `make comp-mc` and the model
-figure from doc/model.
+The figures are drawn by tools/datasheet_plots.py (`make datasheet-plots`). The transistor
+figures and the loop gain come from the CI run of commit cd73fea (signoff/havris.toml and
+signoff/havris_ota.toml), the thresholds from the run of `make comp-mc` that section 6 gives, and
+the model figure from doc/model.
 
 ![residue transfer](img/residue_transfer.png)
 
