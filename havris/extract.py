@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -54,6 +55,30 @@ def expand(path):
     return lines
 
 
+class Output(NamedTuple):
+    """What one ngspice run printed: its figures in order, as printed."""
+    stdout: str
+    errors: list
+    returncode: int
+    figures: list
+
+
+def ngspice(folder, name, lines):
+    """Write NAME.sp and .spiceinit into folder and run ngspice on them.
+
+    The log goes to NAME.log. Lines that name an error are collected, since
+    ngspice exits 0 after most of them.
+    """
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    figures = [match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match]
+    return Output(result.stdout, errors, result.returncode, figures)
+
+
 def simulate(folder, deck, environment):
     """Run one deck under the corner's header and netlist; its figures."""
     try:
@@ -62,22 +87,12 @@ def simulate(folder, deck, environment):
         raise ExtractError(f"{missing} is not set: the model runs as a signoff command bench") from None
     source = ROOT / deck
     body = expand(source)
-    name = source.stem
-    text = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
-    (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode or errors:
-        raise ExtractError(f"{deck}: ngspice exit {result.returncode}, {len(errors)} error lines "
-                           f"(first: {errors[0] if errors else '-'}); see {folder / (name + '.log')}")
-    figures = {}
-    for match in map(FIGURE.match, result.stdout.splitlines()):
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout
+    output = ngspice(folder, source.stem, [body[0], f".include {header}", f".include {netlist}"] + body[1:])
+    if output.returncode or output.errors:
+        raise ExtractError(f"{deck}: ngspice exit {output.returncode}, {len(output.errors)} error lines "
+                           f"(first: {output.errors[0] if output.errors else '-'}); "
+                           f"see {folder / (source.stem + '.log')}")
+    return {name: float(value) for name, value in output.figures}, output.stdout
 
 
 def needed(figures, names, deck):

@@ -16,19 +16,13 @@
 # an error, or prints no figure.
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+sys.path.insert(0, str(ROOT))
+
+from havris.extract import ngspice  # noqa: E402
 
 
 def main():
@@ -41,20 +35,14 @@ def main():
              ".include %s" % os.environ["SIGNOFF_NETLIST"]]
     lines += [".include %s" % (ROOT / "cells" / (cell + ".spice")) for cell in sys.argv[2:]]
     lines += deck[1:]
-    (run / "run.sp").write_text("\n".join(lines) + "\n")
-    (run / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
-    figures = [m.groups() for m in map(FIGURE.match, result.stdout.splitlines()) if m]
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    for name, value in figures:
+    output = ngspice(run, "run", lines)
+    for name, value in output.figures:
         print("%s = %s" % (name, value))
-    if result.returncode or errors or not figures:
-        for line in errors[:5]:
+    if output.returncode or output.errors or not output.figures:
+        for line in output.errors[:5]:
             print(line, file=sys.stderr)
         sys.exit("ngspice failed (exit %d, %d error lines, %d figures); see %s"
-                 % (result.returncode, len(errors), len(figures), run / "run.log"))
+                 % (output.returncode, len(output.errors), len(output.figures), run / "run.log"))
 
 
 if __name__ == "__main__":
