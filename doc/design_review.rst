@@ -236,7 +236,7 @@ the datasheet, from block benches run on the extracted core and the schematic sw
      - The datasheet states the read window that the drift allows, 0.2 ms, and the tester's
        sequence reads within it; the circuit is unchanged. Refreshing the boosted gates from clk
        while frozen is the change that would lengthen it (doc/notes/frozen-hold-drift.md).
-     - ``frozen_drift`` bench at ff_hot on the extracted core, nominal and six mismatch samples:
+     - ``frozen_drift`` bench at ff_hot on the extracted core (commit 0bf1af4), nominal and six mismatch samples:
        read window 0.27 ms nominal and 0.23 ms worst, set by residue drift up to 4.7 mV/ms and
        flip-gate droop up to 0.39 V/ms; a four times stricter run agreed within 0.4 %.
    * - V8
@@ -245,5 +245,5 @@ the datasheet, from block benches run on the extracted core and the schematic sw
        1.45 V (tt; 1.818 V at ss_cold), over the 1.8 V oxide rating.
      - The absolute maximum input is rated at 1.42 V a pin in the datasheet; the switch is
        unchanged.
-     - ``bsw_stress`` bench, over-range case 0.1 to 1.42 V at w = 2: Vgb while off 1.768, 1.481
+     - ``bsw_stress`` bench (schematic, commit 0bf1af4), over-range case 0.1 to 1.42 V at w = 2: Vgb while off 1.768, 1.481
        and 1.733 V at tt, ss_cold and ff_hot, every other oxide pair at or below 1.72 V.

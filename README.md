@@ -213,8 +213,8 @@ before a rising clk edge, which puts the frozen holds of successive codes 500 ns
 must finish each read within 0.2 ms of the freeze. In a frozen hold the summing and CMFB nodes
 float and the boosted gates of the switches that stay on droop. At ff_hot with mismatch (six
 samples) the residue drifts by up to 4.7 mV/ms, and the flip switches' gates lose up to 0.39 V/ms,
-so the step error stays within 0.5 % for 0.23 ms (`make frozen-drift`,
-doc/notes/frozen-hold-drift.md).
+so the step error stays within 0.5 % for 0.23 ms (`make frozen-drift` on commit 0bf1af4, extracted
+OTA and array, doc/notes/frozen-hold-drift.md).
 
 ## 5. Blocks
 

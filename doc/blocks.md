@@ -40,7 +40,8 @@ The tracking bench holds the switch on, so it leaves out charge injection and th
 instant. An earlier over-range case at 1.45 V read 1.815 V at tt and 1.818 V at ss_cold, over
 the limit, so the absolute maximum input is rated at 1.42 V a pin (0.07 V above full scale). The
 bench's over-range case now sweeps 0.1 to 1.42 V; the 1.42 V row comes from `signoff sim
-signoff/havris.toml bsw_stress --corner tt,ss_cold,ff_hot` on the schematic of havris_bsw at the
+signoff/havris.toml bsw_stress --corner tt,ss_cold,ff_hot` on the deck and schematic of havris_bsw
+committed in 0bf1af4, at the
 smallest width (w = 2, the highest boost ratio). Every other oxide pair of the cell stays below
 1.72 V there (Vgs 1.67 V, Vgd 1.71 V). At ss_cold the figure fell from 1.818 V to 1.481 V for
 30 mV less input, so it is steep near the rating, which keeps 32 mV of margin at tt.

@@ -105,7 +105,8 @@ gates of the flip switches and the test gates hold their drive only by their boo
 read window is the time after the freeze within which the step between two forced codes still
 holds 0.5 % of VR. The frozen_drift bench measures the drift at ff_hot, the corner of the
 highest leakage, on the whole core with the test pins loaded, once without mismatch and in six
-mismatch samples (`make frozen-drift`, on the netlists of section 5). The table gives the worst
+mismatch samples (`make frozen-drift` on the deck and cells of commit 0bf1af4, extracted OTA and
+array). The table gives the worst
 rates and the windows they allow.
 
 | figure | nominal | worst of 6 samples | window (ms) |
@@ -141,7 +142,7 @@ operating conditions and these ratings the figures of section 5 are not guarante
 
 | parameter | rating | source |
 |---|---|---|
-| vinp, vinn | 0.1 to 1.42 V | bsw_stress bench: main switch Vgb while off 1.768, 1.481 and 1.733 V at tt, ss_cold and ff_hot against 1.8 V |
+| vinp, vinn | 0.1 to 1.42 V | bsw_stress bench (`signoff sim`, schematic, commit 0bf1af4): main switch Vgb while off 1.768, 1.481 and 1.733 V at tt, ss_cold and ff_hot against 1.8 V |
 | vdd | 1.6 V | highest supply simulated; the kit's 1.8 V devices are rated 1.8 V |
 
 The input rating comes from the bootstrapped switch at its smallest width (w = 2), whose boost
@@ -236,9 +237,9 @@ not measured apart.
 
 | block | power (mW) | corner | bench and netlist |
 |---|---|---|---|
-| OTA with bias and ibias | 0.273 | tt | ota_ac, extracted OTA (`signoff run signoff/havris_ota.toml`) |
+| OTA with bias and ibias | 0.273 | tt | ota_ac, extracted OTA (CI run of commit a0c9957, signoff/havris_ota.toml) |
 | clock generator with its loads | 0.032 | tt | clkgen, schematic (doc/blocks.md) |
-| comparator bank | 0.016 | ss_cold | comp, schematic |
+| comparator bank | 0.016 | ss_cold | comp, schematic (`signoff sim` on commit 0bf1af4) |
 
 ## 8. Layout
 
@@ -312,8 +313,10 @@ gain error is -0.142, -0.151 and -0.160 %, and the worst settling error of the r
 0.006 and 0.018 LSB. The model's residue gain on the transistors' stair points is 1.9970,
 1.9969 and 1.9965 against 1.9973, 1.9972 and 1.9970 from the transistors.
 
-The longer records are made by `make model-records` and written to doc/model/records.md, with a
-CSV file for each record. The table gives their results from the same parameters.
+The longer records are written to doc/model/records.md, with a CSV file for each record, by the
+model's records command, which `make model-records` runs after the model bench at each corner.
+Those in doc/model come from the parameters of `signoff sim signoff/havris.toml model` at each
+corner on commit 0bf1af4, whose figures the CI run of section 5 repeats exactly.
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -8,7 +8,8 @@ frozen_drift bench (benches/blocks/frozen_drift.sp) runs the whole core, with th
 capacitor array, under the tester's conditions: test gates closed 1 ns into reset, 10 pF and
 100 Mohm on each test pin, 0.5 pF on each output and a DC input of +0.9 VR differential (residue
 about +0.36 V). Six conversions run before the seventh hold is frozen. The freeze is asserted
-through 50 ohm 38 ns into that hold, and clk keeps running.
+through 50 ohm 38 ns into that hold, and clk keeps running. Every run below used this deck and the
+cells as committed in 0bf1af4.
 
 The rates are taken over 40 clk periods from 2.05 to 4.05 us after the frozen hold starts. Each
 signal is averaged over every whole clk period. The frozen output common mode is still settling
