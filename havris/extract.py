@@ -17,7 +17,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import post, waves
+from . import model, post, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -274,14 +274,34 @@ def tracking_delay(switch_figures, sampled_f, vicm, vr):
     return vin, delay * 1e9
 
 
+def temperature(environment):
+    """The corner's temperature in C, from $SIGNOFF_TEMP."""
+    try:
+        value = float(environment["SIGNOFF_TEMP"])
+    except KeyError:
+        raise ExtractError("SIGNOFF_TEMP is not set: the model runs as a signoff command bench") from None
+    except ValueError:
+        raise ExtractError(f"SIGNOFF_TEMP is not a number: {environment['SIGNOFF_TEMP']!r}") from None
+    if not -273.15 < value < 1000:
+        raise ExtractError(f"SIGNOFF_TEMP of {value} C is not a temperature")
+    return value
+
+
 def run(folder, environment):
     """(Stage fields, stair) at the corner that signoff set in the environment."""
     corner = post.Corner(environment)
     vicm = float(environment.get("SIGNOFF_VICM", 0.75))
+    celsius = temperature(environment)
     ota_figures = ota(folder, environment)
     caps = capacitances(environment["SIGNOFF_NETLIST"], ota_figures["unit_f"])
     feedback = caps["one"] + ota_figures["coupling_f"]
-    beta = feedback / (caps["total"] + ota_figures["input_f"])
+    # The whole summing node of the half circuit: the array's top plates with
+    # their wiring (the coupling to the other side twice) and the OTA's input
+    node = caps["total"] + ota_figures["input_f"]
+    beta = feedback / node
+    # The switch's own kT/C into 200 fF (switch.sp's .noise) is not the
+    # sampled noise: the top-plate switch opens first and freezes kT over the
+    # whole summing node, the sampling switches' noise included
     switch_figures = switch(folder, environment)
     thresholds = comparators(folder, environment, corner.vr)
     stair, hold_ns = core(folder, environment, corner)
@@ -301,7 +321,13 @@ def run(folder, environment):
         thresholds=thresholds,
         switch_input=tuple(switch_input),
         switch_delay_ns=tuple(switch_delay),
-        sample_noise_v=switch_figures["noise_v"],
+        sample_noise_v=model.sampled_noise_v(node, caps["s"] + caps["one"], celsius),
         hold_noise_v=hold_noise(ota_figures, beta),
+        unit_f=ota_figures["unit_f"],
+        cs_f=caps["s"],
+        c1_f=caps["one"],
+        ch_f=caps["h"],
+        node_f=node,
+        coupling_f=ota_figures["coupling_f"],
     )
     return parameters, stair

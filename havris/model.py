@@ -38,6 +38,13 @@ SAMPLES = 8192
 # The OTA table must reach the residue that comparator offsets can give
 SWING = 5 / 8
 
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# Capacitances of the array that are positive when extracted (coupling_f may
+# be of either sign)
+ARRAY_FIELDS = ("unit_f", "cs_f", "c1_f", "ch_f", "node_f")
+
 
 # == Parameters ==============================================================
 
@@ -61,6 +68,16 @@ class Stage:
     hold_noise_v: float
     # C_S / C_1 and C_H / C_1 as the array is built; empty: from the charge gain
     reference_gain: tuple[float, ...] = ()
+    # One side of the array in the half circuit (farad), as extracted: the MIM
+    # unit at this corner, C_S, C_1 and C_H with their wiring, the whole
+    # summing node with the OTA's input, and the OTA's input-to-output
+    # coupling, which adds to C_1 in hold. All zero when not extracted.
+    unit_f: float = 0.0
+    cs_f: float = 0.0
+    c1_f: float = 0.0
+    ch_f: float = 0.0
+    node_f: float = 0.0
+    coupling_f: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -82,6 +99,9 @@ class Stage:
         for name in ("tau_ns", "sample_noise_v", "hold_noise_v"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative")
+        array = [getattr(self, name) for name in ARRAY_FIELDS]
+        if any(array) and min(array) <= 0:
+            raise ValueError(f"the array's capacitances must be all zero or all positive, not {array}")
 
         _ascending("ota_output", self.ota_output, strict=True)
         _ascending("switch_input", self.switch_input, strict=True)
@@ -160,6 +180,28 @@ def ideal_stage(vr=1.2, corner="ideal"):
 
 def noiseless(stage):
     return dataclasses.replace(stage, sample_noise_v=0.0, hold_noise_v=0.0)
+
+
+def sampled_noise_v(node_f, sampled_f, celsius):
+    """Input-referred rms noise that bottom-plate sampling freezes, in V.
+
+    The top-plate switch opens first and isolates each summing node, whose
+    charge then holds kT times its whole capacitance node_f (C_1 / beta,
+    every plate and wire on the node with the OTA's input) as its variance,
+    whatever the resistances of the switches that fed it: the sampling
+    switches' own noise is part of it. The two sides freeze independent
+    charges, and in hold each side's charge reaches the output over C_1 and
+    the input at the charge gain (C_S + C_1) / C_1, so the differential
+    input sees sqrt(2 k T node_f) / (C_S + C_1), sampled_f = C_S + C_1.
+    """
+    node_f, sampled_f, celsius = (_number(name, value) for name, value in
+                                  (("node_f", node_f), ("sampled_f", sampled_f), ("celsius", celsius)))
+    if node_f <= 0 or sampled_f <= 0:
+        raise ValueError(f"capacitances must be positive, not {node_f} and {sampled_f}")
+    kelvin = celsius + KELVIN
+    if kelvin <= 0:
+        raise ValueError(f"{celsius} C is below absolute zero")
+    return math.sqrt(2 * BOLTZMANN * kelvin * node_f) / sampled_f
 
 
 # == First stage =============================================================
@@ -442,6 +484,12 @@ def _stair(stair):
     return vin, k, vo
 
 
+NOISE_LABEL = ("# noise figures are estimates from .noise and kT, input-referred unless named. "
+               "sample: kT frozen on each summing node (C_1 / beta) of both sides, over C_S + C_1; "
+               "hold, at the residue: the OTA's input noise density from .noise over the closed loop, "
+               "without the feedback network's kT/C; estimate: both at the input")
+
+
 def figures(stage, stair):
     """Sign-off figures of the model at one corner, in print order."""
     vin, k, vo = _stair(stair)
@@ -483,7 +531,7 @@ def signoff(environment):
     print(f"# model figures at corner {stage.corner}, ideal back end")
     for name, value in results.items():
         if name == "noise_estimate_uv":
-            print("# noise figures are estimates from .noise, hold noise at the residue")
+            print(NOISE_LABEL)
         print(f"{name} = {value:.6g}")
 
 
@@ -537,7 +585,9 @@ def records(parameters, out):
             "The records come from the pipeline model of the first stage with an ideal back end at "
             f"{SAMPLE_RATE / 1e6:.0f} MS/s, one set for each parameter file. SNDR is read from coherent "
             f"records of {SAMPLES} samples, and linearity from a code-density ramp of about 64 hits a code. "
-            "The noise in the parameters is an estimate from .noise.", ""]
+            "The noise in the parameters is an estimate: the sampled noise is kT frozen on each summing "
+            "node (C_1 / beta) over C_S + C_1, and the hold noise the OTA's input noise from .noise over "
+            "the closed loop.", ""]
     complete = True
     used = set()
     for number, path in enumerate(parameters, 1):

@@ -96,6 +96,18 @@ def test_tracking_delay_outside_the_sweep_fails():
         extract.tracking_delay(switch, 200e-15, 0.75, 1.2)
 
 
+# == Temperature =============================================================
+
+def test_temperature_reads_signoff_temp():
+    assert extract.temperature({"SIGNOFF_TEMP": "-20"}) == -20.0
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_TEMP": "cold"}, {"SIGNOFF_TEMP": "-300"}])
+def test_temperature_missing_or_garbled_fails(environment):
+    with pytest.raises(extract.ExtractError, match="SIGNOFF_TEMP"):
+        extract.temperature(environment)
+
+
 # == Runs ====================================================================
 
 def test_simulate_outside_signoff_fails(tmp_path):

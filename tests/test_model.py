@@ -290,6 +290,30 @@ def test_noise_sets_sndr():
     assert model.sndr_db(noisy) == pytest.approx(db(amplitude ** 2 / 2 / noise), abs=0.3)
 
 
+@pytest.mark.parametrize("celsius, expected_uv", [(300 - 273.15, 186.696), (-20.0, 171.500)])
+def test_sampled_noise_is_kt_of_the_summing_node(celsius, expected_uv):
+    # sqrt(2 k T C_node) / (C_S + C_1) by hand for C_node = 760 fF, C_S + C_1 = 425 fF:
+    # 2 x 1.380649e-23 x 300 x 760e-15 = 6.2958e-33, sqrt 7.9346e-17, over 425e-15: 186.70 uV;
+    # at 253.15 K 171.50 uV. Half of it (one side) or kT / C of one 200 fF switch is 132 or 144 uV.
+    value = model.sampled_noise_v(760e-15, 425e-15, celsius)
+    assert value * 1e6 == pytest.approx(expected_uv, rel=2e-5)
+
+
+def test_sampled_noise_scales_as_kt_and_the_node():
+    base = model.sampled_noise_v(700e-15, 400e-15, 27.0)
+    assert model.sampled_noise_v(2800e-15, 400e-15, 27.0) == pytest.approx(2 * base, rel=1e-12)
+    assert model.sampled_noise_v(700e-15, 800e-15, 27.0) == pytest.approx(base / 2, rel=1e-12)
+    assert model.sampled_noise_v(700e-15, 400e-15, 4 * 300.15 - 273.15) == pytest.approx(2 * base, rel=1e-12)
+
+
+@pytest.mark.parametrize("node, sampled, celsius", [(0.0, 4e-13, 27.0), (7e-13, -4e-13, 27.0),
+                                                    (7e-13, 4e-13, -300.0), (7e-13, 4e-13, math.nan),
+                                                    ("7e-13", 4e-13, 27.0)])
+def test_sampled_noise_rejects_bad_values(node, sampled, celsius):
+    with pytest.raises(ValueError):
+        model.sampled_noise_v(node, sampled, celsius)
+
+
 # == Spectral figures ========================================================
 
 @pytest.mark.parametrize("level", [-0.5, -6.0])
