@@ -8,7 +8,7 @@ KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL    := build/ctrl
 
 .PHONY: all ctrl ctrl-flow layout layout-png test typical signoff check ron comp-mc blocks crossings \
-        model-records datasheet-plots frozen-drift clean
+        model-records model-mc datasheet-plots frozen-drift clean
 
 all: ctrl layout
 
@@ -139,6 +139,20 @@ model-records: ctrl layout
 	$(PYTHON) -m havris.model records $(foreach corner,$(MODEL_CORNERS),build/model-records/$(corner)/spec/model/$(corner)/parameters.json) \
 	    --out doc/model || status=1; \
 	exit $$status
+
+# A seeded Monte Carlo of the model at ss_cold: MIM unit mismatch in the
+# array and comparator offsets at the sigmas of comp-mc, each draw's SNDR and
+# step errors, recorded in doc/model/mc_ss_cold.md with each draw in its CSV.
+# The model bench runs first (5 to 15 min on one core); the draws take under
+# a minute.
+
+MC_DRAWS ?= 1000
+MC_SEED  ?= 1
+
+model-mc: ctrl layout
+	signoff sim $(CONFIG) model --corner ss_cold --out build/model-mc
+	$(PYTHON) -m havris.model mc build/model-mc/spec/model/ss_cold/parameters.json \
+	    --draws $(MC_DRAWS) --seed $(MC_SEED) --out doc/model
 
 # == Datasheet figures =======================================================
 # Drawn into doc/img from a finished sign-off run. The loop-gain figure reads

@@ -5,11 +5,14 @@
 
 Usage: python3 -m havris.model
        python3 -m havris.model records PARAMETERS.json [...] --out FOLDER
+       python3 -m havris.model mc PARAMETERS.json --out FOLDER [--draws N] [--seed S] [--commit TEXT]
 
 Without arguments the stage is extracted at the corner of $SIGNOFF_DIR
 (build/model/ when unset), and its figures are printed as 'name = value'.
 With 'records', long SNDR and linearity records are written for each
-parameter file. Any failure ends with a non-zero exit status.
+parameter file. With 'mc', a seeded Monte Carlo of MIM unit mismatch and
+comparator offsets gives each draw's SNDR and step errors, written to
+FOLDER/mc_CORNER.md and .csv. Any failure ends with a non-zero exit status.
 """
 
 import argparse
@@ -18,6 +21,7 @@ import importlib
 import json
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -620,6 +624,276 @@ def records(parameters, out):
     return complete
 
 
+# == Mismatch Monte Carlo ====================================================
+
+# The kit's combined library (continuous/models_capacitors.spice) draws each
+# cap_mim_m3_1 instance on its own, sigma = sw_mm_cmim / sqrt(W x L in um^2)
+# with sw_mm_cmim = 0.47 % (models_global.spice): 0.067 % for a 7 x 7 um unit.
+MIM_MISMATCH = 0.0047
+UNIT_AREA_UM2 = 7.0 * 7.0
+UNIT_SIGMA = MIM_MISMATCH / math.sqrt(UNIT_AREA_UM2)
+# Threshold sigmas of `make comp-mc` at ss_cold (300 samples, doc/blocks.md),
+# in the order of the stage's thresholds: -VR/2, 0, +VR/2
+COMPARATOR_SIGMA_V = (5.57e-3, 5.16e-3, 5.95e-3)
+# The units of one side, in the order of a draw's errors
+UNITS = ("C_S a", "C_S b", "C_1 a", "C_1 b", "C_H")
+SIDES = ("p", "n")
+MC_DRAWS = 200
+MC_SEED = 1
+TRANSITIONS = ("-VR/2", "0", "+VR/2")
+
+# Half the input step on either side of a threshold where a step is read (V)
+STEP_PROBE_V = 1e-9
+
+STEP_DEFINITION = (
+    "The step error at a transition is the jump of the first stage's reconstructed input "
+    "(VO + K VR) / 2 across that comparator's threshold, from an input just below it to one just "
+    "above it, in LSB of 10 bits (2 VR / 1024). VO is the model's end-of-hold residue for a DC input "
+    "without noise, from the hold's charge balance, the OTA's transfer and the settling, so the "
+    "step error is the residue's discontinuity less its ideal VR, referred to the input. It is zero "
+    "for an ideal stage; a positive step leaves codes missing and a negative one repeats codes. The "
+    "largest step error of a draw is the largest magnitude of the three.")
+
+
+class Draws(NamedTuple):
+    units: np.ndarray       # (draws, sides p and n, UNITS) relative errors of the MIM units
+    offsets_v: np.ndarray   # (draws, 3) threshold offsets, in the order of the thresholds
+
+
+def draw(count, seed):
+    """Seeded draws of the ten MIM units' errors and the three comparators' offsets."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"the number of draws must be a whole number of 1 or more, not {count!r}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"the seed must be a whole number of 0 or more, not {seed!r}")
+    rng = np.random.default_rng(seed)
+    units = rng.normal(0.0, UNIT_SIGMA, (count, len(SIDES), len(UNITS)))
+    offsets = rng.normal(0.0, 1.0, (count, 3)) * np.asarray(COMPARATOR_SIGMA_V)
+    return Draws(units, offsets)
+
+
+class Side(NamedTuple):
+    gain: float
+    sampled: float   # C_S / C_1
+    held: float      # C_H / C_1
+    beta: float
+
+
+def side(stage, errors):
+    """One side's charge gain, reference weights and feedback factor with its units' errors.
+
+    C_S and C_1 hold two units each and C_H one, each at unit_f (1 + error),
+    besides the extracted wiring; in hold C_1 carries the OTA's coupling too.
+    Every unit's top plate is on the summing node.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (len(UNITS),) or not np.all(np.isfinite(errors)):
+        raise ValueError(f"a side needs {len(UNITS)} finite unit errors, not {errors!r}")
+    if not all(getattr(stage, name) > 0 for name in ARRAY_FIELDS):
+        raise measure.MeasureError("the parameters carry no array capacitances (unit_f, cs_f, c1_f, ch_f, "
+                                   "node_f): they do not come from an extraction of the array")
+    unit = stage.unit_f
+    sampled = stage.cs_f + unit * (errors[0] + errors[1])
+    one = stage.c1_f + unit * (errors[2] + errors[3])
+    held = stage.ch_f + unit * errors[4]
+    node = stage.node_f + unit * errors.sum()
+    feedback = one + stage.coupling_f
+    return Side((sampled + one) / feedback, sampled / feedback, held / feedback, feedback / node)
+
+
+def mismatched(stage, units=None, offsets_v=(0.0, 0.0, 0.0)):
+    """The stage with drawn MIM units and comparator offsets.
+
+    The units enter the hold's charge balance through each side's C_S, C_1
+    and C_H. The differential balance
+        VO + Vid(VO) / beta = G VIN - (s1 C_S + s2 C_H) / C_1 VR
+    then holds the mean of the two sides' G, C_S / C_1 and C_H / C_1, and
+    the harmonic mean of their feedback factors; the loop's time constant
+    follows beta. The offsets add to the thresholds. The terms that
+    mismatch takes from the common modes (a constant offset of the residue)
+    are left out. The nominal capacitances must give the stage's own charge
+    gain, reference weights and beta, so that no draw adds an error of its own.
+    """
+    units = np.zeros((len(SIDES), len(UNITS))) if units is None else np.asarray(units, dtype=float)
+    offsets_v = np.asarray(offsets_v, dtype=float)
+    if units.shape != (len(SIDES), len(UNITS)):
+        raise ValueError(f"a draw has {len(SIDES)} x {len(UNITS)} unit errors, not the shape {units.shape}")
+    if offsets_v.shape != (3,) or not np.all(np.isfinite(offsets_v)):
+        raise ValueError(f"a draw has three finite threshold offsets, not {offsets_v!r}")
+
+    nominal = side(stage, np.zeros(len(UNITS)))
+    expected = (stage.charge_gain, *reference_weights(stage), stage.beta)
+    for name, value, wanted in zip(("charge gain", "C_S / C_1", "C_H / C_1", "beta"), nominal, expected):
+        if abs(value - wanted) > 1e-6 * abs(wanted):
+            raise measure.MeasureError(f"the array's capacitances give a {name} of {value:.8g}, "
+                                       f"the parameters {wanted:.8g}")
+
+    p, n = side(stage, units[0]), side(stage, units[1])
+    beta = 2 / (1 / p.beta + 1 / n.beta)
+    return dataclasses.replace(
+        stage,
+        charge_gain=(p.gain + n.gain) / 2,
+        reference_gain=((p.sampled + n.sampled) / 2, (p.held + n.held) / 2),
+        beta=beta,
+        tau_ns=stage.tau_ns * stage.beta / beta,
+        thresholds=tuple(np.asarray(stage.thresholds) + offsets_v))
+
+
+def step_errors_lsb(stage):
+    """Step error at each transition, in the order of the thresholds (STEP_DEFINITION)."""
+    thresholds = np.asarray(stage.thresholds)
+    vin = np.concatenate([thresholds - STEP_PROBE_V, thresholds + STEP_PROBE_V])
+    conversion = convert(stage, vin)
+    if not np.array_equal(np.diff(conversion.k[:3]), [1.0, 1.0]) or \
+            not np.array_equal(conversion.k[3:] - conversion.k[:3], [1.0, 1.0, 1.0]):
+        raise measure.MeasureError("the decisions around the thresholds are not in order")
+    reconstructed = (conversion.vo + conversion.k * stage.vr) / 2
+    return (reconstructed[3:] - reconstructed[:3]) / measure.lsb(stage.vr)
+
+
+class MonteCarlo(NamedTuple):
+    draws: Draws
+    sndr_db: np.ndarray      # (draws,)
+    steps_lsb: np.ndarray    # (draws, 3)
+    nominal_sndr_db: float
+    nominal_steps_lsb: np.ndarray
+
+
+def largest_step_lsb(steps_lsb):
+    """The step error of largest magnitude of each draw, with its sign."""
+    steps = np.atleast_2d(steps_lsb)
+    return steps[np.arange(steps.shape[0]), np.argmax(np.abs(steps), axis=1)]
+
+
+def monte_carlo(stage, count=MC_DRAWS, seed=MC_SEED):
+    """SNDR and step errors of the stage in each seeded draw.
+
+    Each draw's SNDR is the model's main figure, a -0.5 dBFS sine near 2 MHz
+    with the model's noise, from the model's own noise seed in every draw,
+    so the draws differ by their mismatch alone.
+    """
+    drawn = draw(count, seed)
+    sndr, steps = np.empty(count), np.empty((count, 3))
+    for index in range(count):
+        stage_drawn = mismatched(stage, drawn.units[index], drawn.offsets_v[index])
+        sndr[index] = sndr_db(stage_drawn)
+        steps[index] = step_errors_lsb(stage_drawn)
+    nominal = mismatched(stage)
+    return MonteCarlo(drawn, sndr, steps, sndr_db(nominal), step_errors_lsb(nominal))
+
+
+def circuits_commit(root=None):
+    """The last commit that changed the circuits (cells, top, layout, benches), and HEAD."""
+    root = Path(__file__).resolve().parents[1] if root is None else Path(root)
+    paths = ["cells", "top", "layout", "benches"]
+
+    def git(*words):
+        result = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+        if result.returncode:
+            raise OSError(result.stderr.strip() or "git failed")
+        return result.stdout.strip()
+
+    try:
+        last = git("log", "-1", "--format=%h", "--", *paths)
+        head = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--", *paths)
+    except OSError as error:
+        return f"unknown ({error})"
+    text = f"{last} (the last commit to change {', '.join(p + '/' for p in paths)} at HEAD {head})"
+    return text + (", with uncommitted changes to them" if changed else "")
+
+
+def _signoff_command(path):
+    """The signoff run that wrote a parameters file in its usual place, or None."""
+    parts = Path(path).parts
+    if len(parts) >= 5 and parts[-4:-2] == ("spec", "model") and parts[-1] == "parameters.json":
+        return f"signoff sim signoff/havris.toml model --corner {parts[-2]} --out {Path(*parts[:-4])}"
+    return None
+
+
+def _summary(values, worst):
+    values = np.asarray(values, dtype=float)
+    return (float(np.median(values)), float(np.std(values, ddof=1)) if values.size > 1 else 0.0, worst(values))
+
+
+def mc_record(parameters, out, count=MC_DRAWS, seed=MC_SEED, commit=None, command=None):
+    """Runs the Monte Carlo on one parameters file and writes its record; the record's path.
+
+    A missing, garbled or incomplete parameters file raises before anything
+    is written.
+    """
+    parameters = Path(parameters)
+    try:
+        text = parameters.read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"parameters unreadable ({error})") from None
+    try:
+        stage = Stage.from_json(text)
+    except (ValueError, TypeError) as error:
+        raise measure.MeasureError(f"parameters garbled ({error})") from None
+    result = monte_carlo(stage, count, seed)
+    largest = largest_step_lsb(result.steps_lsb)
+    figures = [result.sndr_db, *result.steps_lsb.T, largest]
+    if not all(np.all(np.isfinite(values)) for values in figures):
+        raise measure.MeasureError("a draw gave a figure that is not finite")
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    name = f"mc_{stage.corner}"
+    columns = ["draw", "sndr_db"] + [f"step_{label}_lsb" for label in ("low", "mid", "high")] + \
+              ["largest_step_lsb"] + [f"unit_{s}_{u.replace(' ', '').replace('_', '').lower()}_ppm"
+                                      for s in SIDES for u in UNITS] + \
+              [f"offset_{label}_mv" for label in ("low", "mid", "high")]
+    rows = [(index + 1, result.sndr_db[index], *result.steps_lsb[index], largest[index],
+             *(result.draws.units[index].ravel() * 1e6), *(result.draws.offsets_v[index] * 1e3))
+            for index in range(count)]
+    _write_csv(out / f"{name}.csv", columns, rows)
+
+    def lowest(values):
+        return float(np.min(values))
+
+    def greatest(values):
+        return float(values[np.argmax(np.abs(values))])
+
+    table = [("SNDR (dB)", result.nominal_sndr_db, *_summary(result.sndr_db, lowest), "lowest")]
+    for label, values, nominal in zip(TRANSITIONS, result.steps_lsb.T, result.nominal_steps_lsb):
+        table.append((f"step error at {label} (LSB)", nominal, *_summary(values, greatest), "largest magnitude"))
+    table.append(("largest step error of a draw (LSB)", float(largest_step_lsb(result.nominal_steps_lsb)[0]),
+                  *_summary(largest, greatest), "largest magnitude"))
+
+    source = _signoff_command(parameters)
+    lines = [
+        f"# Havris model Monte Carlo at {stage.corner}", "",
+        "Written by python3 -m havris.model mc (havris/model.py), which `make model-mc` runs; do not edit.", "",
+        f"- command: `{command or f'python3 -m havris.model mc {parameters} --draws {count} --seed {seed} --out {out}'}`",
+        f"- parameters: {parameters}" + (f", written by `{source}`" if source else ""),
+        f"- circuits: {commit or circuits_commit()}",
+        f"- draws: {count}, seed {seed}", "",
+        f"Each draw gives each of the ten MIM units of the array (C_S and C_1 two units a side, C_H one) a "
+        f"relative error of sigma {100 * UNIT_SIGMA:.4f} % (the kit's combined library: 0.47 % over the "
+        f"square root of the unit's 7 x 7 um area), and each comparator an offset of sigma "
+        f"{', '.join(f'{1e3 * s:.2f}' for s in COMPARATOR_SIGMA_V)} mV at -VR/2, 0 and +VR/2 (`make comp-mc` "
+        f"at ss_cold, doc/blocks.md). The units enter the hold's charge balance as each side's drawn C_S, C_1 "
+        f"and C_H, besides the extracted wiring; the constant residue offset that mismatch takes from the "
+        f"common modes is left out. The SNDR is the model's main figure ({LEVEL_DBFS} dBFS near "
+        f"{FREQUENCY_HZ / 1e6:.0f} MHz, {SAMPLES} samples, ideal back end) with the sampled and hold noise of "
+        f"the parameters, drawn from the same noise seed in every draw, so draws differ by mismatch alone.", "",
+        STEP_DEFINITION, "",
+        "The spread is the standard deviation over the draws; the worst is the lowest SNDR and the step "
+        f"error of largest magnitude, with its sign. Each draw's figures, unit errors (ppm) and offsets (mV) "
+        f"are in {name}.csv.", "",
+        "| figure | nominal | median | spread | worst | worst is |",
+        "|---|---|---|---|---|---|"]
+    for label, nominal, median, spread, worst, kind in table:
+        digits = 2 if "SNDR" in label else 3
+        lines.append(f"| {label} | {nominal:.{digits}f} | {median:.{digits}f} | {spread:.{digits}f} | "
+                     f"{worst:.{digits}f} | {kind} |")
+    lines.append("")
+    record = out / f"{name}.md"
+    record.write_text("\n".join(lines))
+    return record
+
+
 # == Command =================================================================
 
 def main(arguments=None, environment=None):
@@ -635,6 +909,23 @@ def main(arguments=None, environment=None):
             return 0
         print(f"error: model: some records failed; see {options.out / 'records.md'}", file=sys.stderr)
         return 1
+
+    if arguments and arguments[0] == "mc":
+        parser = argparse.ArgumentParser(prog="python3 -m havris.model mc")
+        parser.add_argument("parameters", type=Path)
+        parser.add_argument("--out", required=True, type=Path)
+        parser.add_argument("--draws", type=int, default=MC_DRAWS)
+        parser.add_argument("--seed", type=int, default=MC_SEED)
+        parser.add_argument("--commit", help="the commit of the circuits, when not this work tree's")
+        options = parser.parse_args(arguments[1:])
+        command = "python3 -m havris.model " + " ".join(arguments)
+        try:
+            record = mc_record(options.parameters, options.out, options.draws, options.seed, options.commit, command)
+        except Exception as error:
+            print(f"error: model mc: {type(error).__name__}: {error}", file=sys.stderr)
+            return 1
+        print(record.read_text())
+        return 0
 
     if arguments:
         print(__doc__, file=sys.stderr)

@@ -558,3 +558,165 @@ def test_a_failing_record_does_not_stop_the_others(tmp_path, monkeypatch):
     assert model.main(["records", str(parameters), "--out", str(tmp_path / "out")]) == 1
     summary = (tmp_path / "out" / "records.md").read_text()
     assert "ramp broke" in summary and summary.count("| written |") == 2
+
+
+# == Mismatch Monte Carlo ====================================================
+
+UNIT = 100e-15
+
+
+def arrayed(**changes):
+    """The ideal stage with an array of exact units: C_S = C_1 = 2 units, C_H = 1, beta 0.36."""
+    return stage(reference_gain=(1.0, 0.5), unit_f=UNIT, cs_f=2 * UNIT, c1_f=2 * UNIT, ch_f=UNIT,
+                 node_f=2 * UNIT / 0.36, coupling_f=0.0, **changes)
+
+
+def one_unit(side, unit, error):
+    units = np.zeros((2, 5))
+    units[model.SIDES.index(side), model.UNITS.index(unit)] = error
+    return units
+
+
+def test_unit_sigma_is_the_kits():
+    # 0.47 % over sqrt(49 um^2)
+    assert model.UNIT_SIGMA == pytest.approx(0.000671429, rel=1e-5)
+    assert model.COMPARATOR_SIGMA_V == (5.57e-3, 5.16e-3, 5.95e-3)
+
+
+def test_ideal_array_has_no_step_error():
+    assert model.step_errors_lsb(model.mismatched(arrayed())) == pytest.approx([0, 0, 0], abs=1e-5)
+
+
+def test_one_c_h_unit_moves_every_step():
+    # C_H of side p 0.2 % high: C_H / C_1 = 0.501 there, 0.50050 in the mean. The outer steps take
+    # 2 C_H / C_1 VR = 1.001 VR where the reconstruction steps by VR, so (VO + K VR) / 2 jumps by
+    # -0.001 VR / 2 = -0.6 mV = -0.256 LSB; the middle step takes 2 (C_S - C_H) / C_1 VR = 0.999 VR
+    # and jumps by +0.256 LSB.
+    drawn = model.mismatched(arrayed(), one_unit("p", "C_H", 0.002))
+    assert drawn.reference_gain == pytest.approx((1.0, 0.5005), rel=1e-12)
+    assert model.step_errors_lsb(drawn) == pytest.approx([-0.256, 0.256, -0.256], abs=1e-5)
+
+
+def test_one_c_s_unit_moves_the_middle_step_alone():
+    # One C_S unit of side n 0.3 % low: C_S / C_1 = 0.9985 there, 0.99925 in the mean, so the middle
+    # step of 2 (C_S - C_H) / C_1 VR = 0.9985 VR jumps by +0.0015 VR / 2 = +0.384 LSB
+    drawn = model.mismatched(arrayed(), one_unit("n", "C_S b", -0.003))
+    assert model.step_errors_lsb(drawn) == pytest.approx([0.0, 0.384, 0.0], abs=1e-5)
+    assert drawn.charge_gain == pytest.approx(1.99925, rel=1e-12)
+
+
+def test_one_c_1_unit_moves_every_step_the_same_way():
+    # One C_1 unit of side p 0.4 % high: C_1 = 2.004 units there, C_H / C_1 = 1 / 2.004 and
+    # C_S / C_1 = 2 / 2.004. Every step takes (1 / 2.004 + 0.5) VR where the reconstruction steps
+    # by VR, and jumps by (0.5 - 1 / 2.004) VR / 2 = 0.004 / 4.008 x 256 LSB = +0.255489 LSB
+    drawn = model.mismatched(arrayed(), one_unit("p", "C_1 a", 0.004))
+    assert model.step_errors_lsb(drawn) == pytest.approx([0.255489] * 3, abs=1e-5)
+
+
+def test_offsets_move_the_thresholds_and_not_the_steps():
+    drawn = model.mismatched(arrayed(), None, (0.004, -0.002, 0.003))
+    assert drawn.thresholds == pytest.approx((-0.6 + 0.004, -0.002, 0.6 + 0.003), abs=1e-15)
+    assert model.step_errors_lsb(drawn) == pytest.approx([0, 0, 0], abs=1e-5)
+
+
+def test_finite_gain_gives_its_step_error():
+    # A linear OTA of gain A: the residue steps by VR / (1 + 1 / (A beta)), so the step error is
+    # VR / 2 (1 - 1 / (1 + 1 / (A beta))) / LSB
+    gain = 1000.0
+    expected = 256 * (1 - 1 / (1 + 1 / (gain * 0.36)))
+    assert model.step_errors_lsb(arrayed(**linear_ota(gain))) == pytest.approx([expected] * 3, rel=1e-4)
+
+
+def test_mismatched_needs_the_array():
+    with pytest.raises(measure.MeasureError, match="array"):
+        model.mismatched(typical())
+    with pytest.raises(measure.MeasureError, match="charge gain"):
+        model.mismatched(arrayed(charge_gain=2.01))
+    with pytest.raises(ValueError, match="all positive"):
+        dataclasses.replace(arrayed(), ch_f=0.0)
+
+
+def test_draws_repeat_with_a_seed_and_differ_between_seeds():
+    first, again, other = model.draw(40, 7), model.draw(40, 7), model.draw(40, 8)
+    assert np.array_equal(first.units, again.units) and np.array_equal(first.offsets_v, again.offsets_v)
+    assert not np.array_equal(first.units, other.units)
+    assert not np.array_equal(first.offsets_v, other.offsets_v)
+    assert first.units.shape == (40, 2, 5) and first.offsets_v.shape == (40, 3)
+
+
+def test_draws_have_their_sigmas():
+    drawn = model.draw(4000, 11)
+    assert np.std(drawn.units) == pytest.approx(model.UNIT_SIGMA, rel=0.02)
+    assert np.std(drawn.offsets_v, axis=0) == pytest.approx(model.COMPARATOR_SIGMA_V, rel=0.04)
+
+
+@pytest.mark.parametrize("count, seed", [(0, 1), (2.5, 1), (True, 1), (10, -1), (10, "x")])
+def test_draw_rejects_bad_counts_and_seeds(count, seed):
+    with pytest.raises(ValueError):
+        model.draw(count, seed)
+
+
+def test_largest_step_keeps_its_sign():
+    steps = np.array([[0.1, -0.3, 0.2], [0.5, 0.0, -0.1]])
+    assert model.largest_step_lsb(steps).tolist() == [-0.3, 0.5]
+
+
+def test_monte_carlo_of_a_clean_array():
+    result = model.monte_carlo(arrayed(), 12, 3)
+    assert result.sndr_db.shape == (12,) and result.steps_lsb.shape == (12, 3)
+    assert result.nominal_sndr_db == pytest.approx(model.sndr_db(model.ideal_stage(VR)), abs=1e-9)
+    # about 0.23 LSB of sigma in the middle step and 0.15 LSB in the outer ones
+    assert 0.02 < np.max(np.abs(result.steps_lsb)) < 1.0
+    for index in (0, 5):
+        drawn = model.mismatched(arrayed(), result.draws.units[index], result.draws.offsets_v[index])
+        assert result.steps_lsb[index] == pytest.approx(model.step_errors_lsb(drawn), abs=1e-12)
+
+
+def test_mc_command_writes_its_record(tmp_path, capsys):
+    parameters = tmp_path / "spec" / "model" / "ss_cold" / "parameters.json"
+    parameters.parent.mkdir(parents=True)
+    parameters.write_text(arrayed(corner="ss_cold").to_json())
+    arguments = ["mc", str(parameters), "--out", str(tmp_path / "out"), "--draws", "20", "--seed", "4",
+                 "--commit", "abc1234"]
+    assert model.main(arguments) == 0
+    record = (tmp_path / "out" / "mc_ss_cold.md").read_text()
+    assert "python3 -m havris.model mc" in record and "abc1234" in record and "seed 4" in record
+    assert f"signoff sim signoff/havris.toml model --corner ss_cold --out {tmp_path}" in record
+    assert model.STEP_DEFINITION in record
+    rows = (tmp_path / "out" / "mc_ss_cold.csv").read_text().splitlines()
+    assert len(rows) == 1 + 20 and rows[0].startswith("draw,sndr_db,step_low_lsb")
+
+    assert model.main(arguments) == 0
+    assert (tmp_path / "out" / "mc_ss_cold.csv").read_text().splitlines() == rows
+    assert model.main(arguments[:-3] + ["5", "--commit", "abc1234"]) == 0
+    assert (tmp_path / "out" / "mc_ss_cold.csv").read_text().splitlines()[1:] != rows[1:]
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no array", "field gone"])
+def test_mc_command_fails_on_a_bad_parameters_file(tmp_path, capsys, damage):
+    parameters = tmp_path / "parameters.json"
+    text = arrayed(corner="ss_cold").to_json()
+    if damage == "empty":
+        parameters.write_text("")
+    elif damage == "garbled":
+        parameters.write_text(text[: len(text) // 2])
+    elif damage == "no array":
+        parameters.write_text(typical().to_json())
+    elif damage == "field gone":
+        data = json.loads(text)
+        del data["node_f"]
+        parameters.write_text(json.dumps(data))
+    assert model.main(["mc", str(parameters), "--out", str(tmp_path / "out"), "--draws", "3"]) == 1
+    assert "error: model mc" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_step_error_spread_follows_the_unit_sigma():
+    # Middle step: 2 (C_S - C_H) / C_1 errs by 2 r_S - r_1 - r_H on a side, r_S and r_1 of sigma
+    # s / sqrt(2), r_H of s: variance 3.5 s^2, 1.75 s^2 in the mean of two sides. Outer steps:
+    # r_H - r_1, variance 1.5 s^2, 0.75 s^2 in the mean. Times VR / 2 over an LSB, 256.
+    drawn = model.draw(2000, 21)
+    steps = np.array([model.step_errors_lsb(model.mismatched(arrayed(), units)) for units in drawn.units])
+    sigma = 256 * model.UNIT_SIGMA
+    assert np.std(steps, axis=0) == pytest.approx([math.sqrt(0.75) * sigma, math.sqrt(1.75) * sigma,
+                                                   math.sqrt(0.75) * sigma], rel=0.05)
