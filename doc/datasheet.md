@@ -271,7 +271,8 @@ where Vid(VO) is the OTA's simulated input for each output over +-5/8 VR, G the 
 array and s1, s2 the reference signs. The hold starts from zero, slews and then settles with one
 pole until ph_hold falls, and the hold noise is added. An ideal back end of two 1.5-bit stages,
 two 2.5-bit stages and a 3-bit flash with digital correction completes the 10-bit code, so every
-error shown is the first stage's.
+error shown is the first stage's. G, C_S / C_1 and C_H / C_1 are the means of the two sides'; the
+Monte Carlo below draws each side's units.
 
 Its parameters come from the model bench itself at each corner (`python3 -m havris.model` as a
 signoff command bench), which simulates the blocks through signoff's header and netlist, so the
@@ -279,11 +280,13 @@ OTA and the array are their extracted netlists. The OTA bench (benches/model/ota
 transfer over the swing, the GBW into 0.75 pF, the slew rate, the input capacitance and the
 input-to-output coupling, and the input noise density. The array's capacitances are read from
 its extracted netlist, at the MIM unit value that the OTA bench simulates. The switch bench
-(benches/model/switch.sp) gives the sampling switch's on-resistance from 0.15 to 1.35 V and the
-kT/C noise of one sampling network from .noise. The comparator bench gives the thresholds, and a
-17-conversion run of the core (benches/model/core_gain.sp, 9 warm-up conversions and two points
-in each segment) gives the hold length and the transistors' residue gain. The table gives the
-parameters at each corner, from the runs of section 5.
+(benches/model/switch.sp) gives the sampling switch's on-resistance from 0.15 to 1.35 V. The
+comparator bench gives the thresholds, and a 17-conversion run of the core
+(benches/model/core_gain.sp, 9 warm-up conversions and two points in each segment) gives the hold
+length and the transistors' residue gain. The table gives the parameters at each corner, from
+`signoff sim signoff/havris.toml model --corner CORNER` on commit 51b0f95 of the model's branch
+(circuits as on 460d900; folders /tmp/model_tt, /tmp/model_ss and /tmp/model_ff_hot), whose
+figures other than the sampled noise repeat the runs of section 5.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -297,17 +300,29 @@ parameters at each corner, from the runs of section 5.
 | hold length (ns) | 49.97 | 49.87 | 49.98 |
 | thresholds -VR/2, 0, +VR/2 (mV) | -600.25, +0.25, +600.25 | -599.75, +0.25, +599.75 | -601.75, -0.25, +601.75 |
 | sampling network tracking delay (ps) | 23.8 to 23.9 | 27.7 to 27.8 | 21.5 to 21.6 |
-| sampled noise, input-referred (uV rms, estimate) | 124 | 114 | 135 |
+| MIM unit (fF) | 102.25 | 117.05 | 88.60 |
+| C_S + C_1 of a side, wiring included (fF) | 427.8 | 487.0 | 373.2 |
+| summing node of a side, C_1 / beta (fF) | 762.9 | 839.7 | 692.0 |
+| sampled noise, input-referred (uV rms, estimate) | 186 | 157 | 222 |
 | hold noise at the residue (uV rms, estimate) | 406 | 366 | 459 |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so both noise
-figures are estimates from .noise. The sampled noise is the integrated output noise of the
-sampling switch's main device, its gate a supply above the input, into 200 fF. The hold noise is
-the OTA's input noise density from 1 kHz to 10 GHz, divided by beta and filtered by one pole at
-beta times the GBW; the feedback network's own kT/C and the top-plate reset switch are left out.
-Together they give 238, 215 and 266 uV rms at the input, against 677 uV of 10-bit quantisation.
+figures are estimates. The sampled noise is kT frozen on the summing nodes: in bottom-plate
+sampling the top-plate switch opens first, and each summing node keeps a charge of variance kT
+times its whole capacitance (C_1 / beta: the units' top plates, their wiring and the OTA's input),
+whatever the resistances that fed it, so the sampling switches' own noise is part of it. The two
+sides' charges are independent and reach the input over C_S + C_1, so the estimate is
+sqrt(2 k T C_node) / (C_S + C_1), from the capacitances that the model reads from the extracted
+array, at the corner's temperature. It replaces the earlier estimate, .noise of one sampling
+switch into 200 fF (124, 114 and 135 uV), which counted one side and one switch's network only.
+The hold noise is from .noise: the OTA's input noise density from 1 kHz to 10 GHz, divided by beta
+and filtered by one pole at beta times the GBW; the feedback network's own kT/C in hold and the
+top-plate reset switch are left out. Together they give 275, 241 and 319 uV rms at the input
+(238, 215 and 266 before), against 677 uV of 10-bit quantisation.
 
-The model's figures at each corner are in section 5. Without noise the model gives 60.78, 60.74 and
+The model's figures at each corner are in section 5, with the earlier sampled noise. With the
+sampled noise above the model gives 60.19, 60.32 and 59.78 dB (60.34, 60.39 and 60.04 in section
+5), against the limit of 54 dB at ss_cold. Without noise the model gives 60.78, 60.74 and
 60.51 dB at -0.5 dBFS, against 61.46 dB for an ideal 10-bit quantiser at that level. The static
 gain error is -0.142, -0.151 and -0.160 %, and the worst settling error of the record is 0.008,
 0.006 and 0.018 LSB. The model's residue gain on the transistors' stair points is 1.9970,
@@ -315,16 +330,53 @@ gain error is -0.142, -0.151 and -0.160 %, and the worst settling error of the r
 
 The longer records are written to doc/model/records.md, with a CSV file for each record, by the
 model's records command, which `make model-records` runs after the model bench at each corner.
-Those in doc/model come from the parameters of `signoff sim signoff/havris.toml model` at each
-corner on commit 0bf1af4, whose figures the CI run of section 5 repeats exactly.
+Those in doc/model come from the parameters of the three runs of the table above (commit 51b0f95,
+the mended sampled noise).
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peak SNDR against level, -40 to 0 dBFS (dB) | 60.83 at 0 dBFS | 60.87 at 0 dBFS | 60.50 at 0 dBFS |
-| lowest SNDR from 0.1 to 4.95 MHz at -0.5 dBFS (dB) | 60.29 | 60.35 | 59.98 |
-| DNL, code density (LSB) | 0.360 | 0.328 | 0.485 |
-| INL, code density (LSB) | 0.371 | 0.387 | 0.435 |
+| peak SNDR against level, -40 to 0 dBFS (dB) | 60.69 at 0 dBFS | 60.77 at 0 dBFS | 60.35 at 0 dBFS |
+| lowest SNDR from 0.1 to 4.95 MHz at -0.5 dBFS (dB) | 60.16 | 60.24 | 59.74 |
+| DNL, code density (LSB) | 0.360 | 0.360 | 0.453 |
+| INL, code density (LSB) | 0.376 | 0.372 | 0.463 |
 | missing codes | 0 | 0 | 0 |
+
+### Mismatch Monte Carlo
+
+The model's Monte Carlo (`python3 -m havris.model mc`, which `make model-mc` runs outside CI)
+draws each of the ten MIM units of the array (C_S and C_1 two units a side, C_H one) with a
+relative sigma of 0.0671 %, the kit's combined library's 0.47 % over the square root of the 7 x 7
+um area, and each comparator's offset at the sigmas of `make comp-mc` at ss_cold (5.57, 5.16 and
+5.95 mV at -VR/2, 0 and +VR/2). Each side's drawn C_S, C_1 and C_H enter the hold's charge balance
+beside the extracted wiring, so a unit error moves the steps as in the circuit: one C_H unit high
+by e moves the outer steps by -128 e LSB and the middle one by +128 e in an array without wiring
+(-123 e and +123 e with the wiring at ss_cold), one C_S unit high by e the middle step alone by
+-128 e (-123 e). The constant residue offset that mismatch takes from the common modes is left
+out. Each draw gives the model's main SNDR (-0.5 dBFS near 2 MHz, the same noise seed in
+every draw) and the step error at each transition: the jump of the reconstructed input
+(VO + K VR) / 2 across that comparator's threshold, for a noise-free DC input, in LSB of 10 bits
+(positive leaves codes missing, negative repeats them); it is zero for an ideal stage and holds
+the finite OTA gain and the wiring's ratio error besides the draw's mismatch.
+
+The run of doc/model/mc_ss_cold.md: 1000 draws, seed 1, on the parameters of
+`signoff sim signoff/havris.toml model --corner ss_cold --out /tmp/model_ss` (commit 51b0f95,
+circuits as on 460d900). The spread is the standard deviation over the draws.
+
+| figure at ss_cold | nominal | median | spread | worst |
+|---|---|---|---|---|
+| SNDR (dB) | 60.32 | 60.23 | 0.35 | 58.23 |
+| step error at -VR/2 (LSB) | 0.370 | 0.363 | 0.146 | 0.837 |
+| step error at 0 (LSB) | 0.594 | 0.603 | 0.216 | 1.355 |
+| step error at +VR/2 (LSB) | 0.370 | 0.363 | 0.146 | 0.836 |
+| largest step error of a draw (LSB) | 0.594 | 0.618 | 0.188 | 1.355 |
+
+The middle step sets the spread: its ratio, 2 (C_S - C_H) / C_1, takes all five units of a side.
+The nominal steps are positive because the OTA's finite gain and the wiring lower the stage's
+gain (the static gain error above). Over the draws the SNDR follows the magnitude of the middle
+step (correlation -0.88), and the lowest, 4.2 dB above the 54 dB limit, comes with the largest
+middle steps (1.16 to 1.36 LSB in the five lowest draws). The comparator offsets stay within the
+redundancy: 15 mV on every threshold moves the steps by 0.001 LSB and the SNDR by 0.01 dB, and
+the SNDR's correlation with each offset's magnitude is within +-0.04.
 
 ## 10. Figures
 
