@@ -629,6 +629,8 @@ def records(parameters, out):
 # The kit's combined library (continuous/models_capacitors.spice) draws each
 # cap_mim_m3_1 instance on its own, sigma = sw_mm_cmim / sqrt(W x L in um^2)
 # with sw_mm_cmim = 0.47 % (models_global.spice): 0.067 % for a 7 x 7 um unit.
+# The kit takes W and L widened by sw_cap_mim_dw (0.245 um at high C, 0.15 um
+# nominal), which gives 0.065 % at ss_cold: the drawn area errs 3 % wide.
 MIM_MISMATCH = 0.0047
 UNIT_AREA_UM2 = 7.0 * 7.0
 UNIT_SIGMA = MIM_MISMATCH / math.sqrt(UNIT_AREA_UM2)
@@ -871,7 +873,8 @@ def mc_record(parameters, out, count=MC_DRAWS, seed=MC_SEED, commit=None, comman
         f"- draws: {count}, seed {seed}", "",
         f"Each draw gives each of the ten MIM units of the array (C_S and C_1 two units a side, C_H one) a "
         f"relative error of sigma {100 * UNIT_SIGMA:.4f} % (the kit's combined library: 0.47 % over the "
-        f"square root of the unit's 7 x 7 um area), and each comparator an offset of sigma "
+        f"square root of the unit's drawn 7 x 7 um area; the kit's area widened by sw_cap_mim_dw gives "
+        f"0.065 % at ss_cold), and each comparator an offset of sigma "
         f"{', '.join(f'{1e3 * s:.2f}' for s in COMPARATOR_SIGMA_V)} mV at -VR/2, 0 and +VR/2 (`make comp-mc` "
         f"at ss_cold, doc/blocks.md). The units enter the hold's charge balance as each side's drawn C_S, C_1 "
         f"and C_H, besides the extracted wiring; the constant residue offset that mismatch takes from the "
