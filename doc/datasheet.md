@@ -346,7 +346,8 @@ the mended sampled noise).
 The model's Monte Carlo (`python3 -m havris.model mc`, which `make model-mc` runs outside CI)
 draws each of the ten MIM units of the array (C_S and C_1 two units a side, C_H one) with a
 relative sigma of 0.0671 %, the kit's combined library's 0.47 % over the square root of the 7 x 7
-um area, and each comparator's offset at the sigmas of `make comp-mc` at ss_cold (5.57, 5.16 and
+um drawn area (the kit widens each side by 0.245 um at ss_cold's high C, which gives 0.065 %, so
+the draws are about 3 % wide), and each comparator's offset at the sigmas of `make comp-mc` at ss_cold (5.57, 5.16 and
 5.95 mV at -VR/2, 0 and +VR/2). Each side's drawn C_S, C_1 and C_H enter the hold's charge balance
 beside the extracted wiring, so a unit error moves the steps as in the circuit: one C_H unit high
 by e moves the outer steps by -128 e LSB and the middle one by +128 e in an array without wiring
