@@ -659,6 +659,7 @@ def test_draw_rejects_bad_counts_and_seeds(count, seed):
 def test_largest_step_keeps_its_sign():
     steps = np.array([[0.1, -0.3, 0.2], [0.5, 0.0, -0.1]])
     assert model.largest_step_lsb(steps).tolist() == [-0.3, 0.5]
+    assert model.largest_step_lsb(steps[:, ::-1]).tolist() == [-0.3, 0.5]
 
 
 def test_monte_carlo_of_a_clean_array():
