@@ -30,7 +30,7 @@ rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
 * == Stage, test port idle ===================================================
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
 * == Loads ===================================================================
@@ -53,26 +53,24 @@ let vicm = @vpar1[dc]
 let tconv = 2/@vpar2[dc]
 let vr = @vrp[dc] - @vrn[dc]
 
-* Window 30 mV either side of 0, +VR/2 and -VR/2; two conversions at VR/4
-* while the CMFB settles (the residue is valid from the 9th conversion after
-* reset at ss_cold); then +-FS; then 40 mV either side of each threshold
-let levels = vector(16)
+* Window 30 mV either side of 0, +VR/2 and -VR/2; then +-FS and 40 mV
+* either side of each threshold, from the 7th conversion after reset, where
+* the residue is valid (the startup bench gives the 3rd at every corner)
+let levels = vector(14)
 let levels[0] = 0.03
 let levels[1] = -0.03
 let levels[2] = vr/2 + 0.03
 let levels[3] = vr/2 - 0.03
 let levels[4] = -vr/2 + 0.03
 let levels[5] = -vr/2 - 0.03
-let levels[6] = vr/4
-let levels[7] = vr/4
-let levels[8] = vr
-let levels[9] = -vr
-let levels[10] = 0.04
-let levels[11] = -0.04
-let levels[12] = vr/2 + 0.04
-let levels[13] = vr/2 - 0.04
-let levels[14] = -vr/2 + 0.04
-let levels[15] = -vr/2 - 0.04
+let levels[6] = vr
+let levels[7] = -vr
+let levels[8] = 0.04
+let levels[9] = -0.04
+let levels[10] = vr/2 + 0.04
+let levels[11] = vr/2 - 0.04
+let levels[12] = -vr/2 + 0.04
+let levels[13] = -vr/2 - 0.04
 
 let count = length(levels)
 let wavep = vector(4*count)

@@ -32,7 +32,7 @@ rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
 * == Stage, test port idle ===================================================
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
 * == Loads ===================================================================
@@ -48,11 +48,11 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-* Ten conversions after nine warm-ups, whole conversion periods
+* Ten conversions after three warm-ups, whole conversion periods
 save i(vdd) i(vrp) i(vrn)
-tran 0.5n 1960n
+tran 0.5n 1360n
 let tconv = 2/@vpar2[dc]
-let from = 55n + 9*tconv
+let from = 55n + 3*tconv
 let to = from + 10*tconv
 meas tran ivdd avg i(vdd) from=$&from to=$&to
 meas tran irefp avg i(vrp) from=$&from to=$&to

@@ -19,20 +19,20 @@ rclk  clk_s clk 50
 vrst  rst_s 0 pwl(0 0 30n 0 30.5n {vdd})
 rrst  rst_s rst_n 50
 
-* == Input: +FS from the tenth conversion, -FS from inside the first freeze ==
+* == Input: +FS from the fourth conversion, -FS from inside the first freeze ==
 .param vfs = {vrefp - vrefn}
-vinp  inp_s 0 pwl(0 {vicm+0.15} 925n {vicm+0.15} 925.5n {vicm+vfs/2} 1292.5n {vicm+vfs/2} 1293n {vicm-vfs/2})
-vinn  inn_s 0 pwl(0 {vicm-0.15} 925n {vicm-0.15} 925.5n {vicm-vfs/2} 1292.5n {vicm-vfs/2} 1293n {vicm+vfs/2})
+vinp  inp_s 0 pwl(0 {vicm+0.15} 325n {vicm+0.15} 325.5n {vicm+vfs/2} 692.5n {vicm+vfs/2} 693n {vicm-vfs/2})
+vinn  inn_s 0 pwl(0 {vicm-0.15} 325n {vicm-0.15} 325.5n {vicm-vfs/2} 692.5n {vicm-vfs/2} 693n {vicm+vfs/2})
 rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
 * == Freeze for 0.5 us, twice, changing mid-phase ============================
-vfrz  frz_s 0 pwl(0 0 1042.5n 0 1043n {vdd} 1542.5n {vdd} 1543n 0
-+ 1792.5n 0 1793n {vdd} 2292.5n {vdd} 2293n 0)
+vfrz  frz_s 0 pwl(0 0 442.5n 0 443n {vdd} 942.5n {vdd} 943n 0
++ 1192.5n 0 1193n {vdd} 1692.5n {vdd} 1693n 0)
 rfrz  frz_s freeze 50
 
 * == Stage, test port idle ===================================================
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 freeze 0 vdd 0 havris_core
 
 * == Loads ===================================================================
@@ -49,7 +49,7 @@ rtpn  tp_n    0 100meg
 
 .control
 save v(vop) v(von) v(ph_hold)
-tran 0.5n 2460n
+tran 0.5n 1860n
 set wr_vecnames
 set wr_singlescale
 wrdata settle.dat v(vop) v(von) v(ph_hold)

@@ -45,7 +45,7 @@ vghnn ghn_n 0 0
 * ============================================================================
 * Stage and its loads
 * ============================================================================
-xbias ibias vbn vbp vbcn vbcp vdd vss havris_bias
+xbias ibias vbn vbp vbcn vbcp vdd vss rst_stage_n rst_stage vdd vss havris_bias
 xota  sumn sump outp outn ph_h ph_hb ph_x ph_xb vrefp vrefn vbn vbp vbcn vbcp
 +     cms cmd vdd vdd vss havris_ota
 xcap  vinp vinn sump sumn vop von vrefp vrefn ph_s ph_se ph_seb ph_h

@@ -38,7 +38,7 @@ rtck  tck_s tck 50
 rtdi  tdi_s tdi 50
 rtcs  tcs_s tcs 50
 
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tck tdi tcs tdo tp_p tp_n vdd 0 havris_mdac
 
 * == Loads ===================================================================
@@ -54,10 +54,48 @@ ctpn  tp_n    0 10p
 rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
+* Corner values read by the control block
+vpar1 par_vdd 0 {vdd}
+
 .control
-* 16 conversions after reset
+* Ten conversions after reset
 save v(vdd) v(rst_n) v(vinp) v(vinn) v(vop) v(von) v(ph_hold)
-tran 0.5n 2600n
+save v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.vbcp) v(xdut.xcore.vbcn)
+tran 0.5n 2000n
+
+* Bias at the release of rst_n against its level over the last conversion
+let half = @vpar1[dc]/2
+meas tran release when v(rst_n)=$&half rise=1
+let tend = 2000n
+let tfrom = tend - 100n
+meas tran vbp_release find v(xdut.xcore.vbp) at=$&release
+meas tran vbn_release find v(xdut.xcore.vbn) at=$&release
+meas tran vbcp_release find v(xdut.xcore.vbcp) at=$&release
+meas tran vbcn_release find v(xdut.xcore.vbcn) at=$&release
+meas tran vbp_settled avg v(xdut.xcore.vbp) from=$&tfrom to=$&tend
+meas tran vbn_settled avg v(xdut.xcore.vbn) from=$&tfrom to=$&tend
+meas tran vbcp_settled avg v(xdut.xcore.vbcp) from=$&tfrom to=$&tend
+meas tran vbcn_settled avg v(xdut.xcore.vbcn) from=$&tfrom to=$&tend
+let vbp_mv = abs(vbp_release - vbp_settled)*1e3
+let vbn_mv = abs(vbn_release - vbn_settled)*1e3
+let vbcp_mv = abs(vbcp_release - vbcp_settled)*1e3
+let vbcn_mv = abs(vbcn_release - vbcn_settled)*1e3
+let bias_ready_mv = vbp_mv
+if vbn_mv > bias_ready_mv
+  let bias_ready_mv = vbn_mv
+end
+if vbcp_mv > bias_ready_mv
+  let bias_ready_mv = vbcp_mv
+end
+if vbcn_mv > bias_ready_mv
+  let bias_ready_mv = vbcn_mv
+end
+echo "vbp_mv = $&vbp_mv"
+echo "vbn_mv = $&vbn_mv"
+echo "vbcp_mv = $&vbcp_mv"
+echo "vbcn_mv = $&vbcn_mv"
+echo "bias_ready_mv = $&bias_ready_mv"
+
 set wr_vecnames
 set wr_singlescale
 wrdata startup.dat v(vdd) v(rst_n) v(vinp) v(vinn) v(vop) v(von) v(ph_hold)

@@ -47,7 +47,7 @@ rtck  tck_s tck 50
 rtdi  tdi_s tdi 50
 rtcs  tcs_s tcs 50
 
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tck tdi tcs tdo tp_p tp_n vdd 0 havris_mdac_cosim
 
 * == Loads, a tester's DC measure on the test pins ===========================

@@ -29,7 +29,7 @@ rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
 * == Stage, test port idle ===================================================
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
 * == Loads ===================================================================
@@ -45,9 +45,9 @@ rtpp  tp_p    0 100meg
 rtpn  tp_n    0 100meg
 
 .control
-* 9 warm-up conversions, then the 64 that are measured
+* 3 warm-up conversions, then the 64 that are measured
 save v(vinp) v(vinn) v(xdut.ph_seb) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)
-tran 0.5n 7360n
+tran 0.5n 6760n
 set wr_vecnames
 set wr_singlescale
 wrdata thd.dat v(vinp) v(vinn) v(xdut.ph_seb) v(vop) v(von) v(ph_hold) v(dout2) v(dout1) v(dout0)

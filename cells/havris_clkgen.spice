@@ -2,20 +2,29 @@
 * havris_clkgen.spice   Divide-by-2 and non-overlapping phase generator
 * ----------------------------------------------------------------------------
 
-.subckt havris_clkgen clk rst_n freeze ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+ ph_h ph_hb ph_x ph_xb ph_hold vdd vss
+.subckt havris_clkgen clk rst_n pd freeze tp_en ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
++ ph_h ph_hb ph_x ph_xb ph_hold tp_on vdd vss
 
 * ============================================================================
 * Input buffers
 * ============================================================================
-xmn_clkb     clkb1     clk       vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ fans out to four gates
-xmp_clkb     clkb1     clk       vdd       vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the NMOS for equal edges
+* The clock stops in power-down with clk1 high. The register is held in
+* reset then, so every phase is low and the clock draws no current.
+xmn_clkb     clkb1     clk       vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmn_clkbp    clkb1     pd        vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmp_clkb     clkb1     clk       clkb_s1   vdd  sky130_fd_pr__pfet_01v8    w=3.36  l=0.15  ad=0.974  as=0.974  pd=7.3    ps=7.3
+xmp_clkbp    clkb_s1   pd        vdd       vdd  sky130_fd_pr__pfet_01v8    w=3.36  l=0.15  ad=0.974  as=0.974  pd=7.3    ps=7.3
+xmn_pd       pdb       pd        vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmp_pd       pdb       pd        vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xmn_clk      clk1      clkb1     vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ fans out to four gates
 xmp_clk      clk1      clkb1     vdd       vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the NMOS for equal edges
 xmn_rst      rst       rst_n     vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
 xmp_rst      rst       rst_n     vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ minimum
-xmn_frz      freezeb   freeze    vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
-xmp_frz      freezeb   freeze    vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ minimum
+* freeze is taken only once the guard below has seen the stage valid
+xmn_frz      freezeb   freeze    frz_s1    vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmn_frzok    frz_s1    valid     vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_frz      freezeb   freeze    vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_frzok    freezeb   valid     vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
 
 * ============================================================================
 * Divide-by-2 register
@@ -127,10 +136,14 @@ xmp_fbhs     fb_hbs    ph_h      vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.4
 * ============================================================================
 * Short phase
 * ============================================================================
-xmn_xa       xb1       hold_rawb x_s1      vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
-xmn_xb       x_s1      fb_hb     vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
-xmp_xa       xb1       hold_rawb vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
-xmp_xb       xb1       fb_hb     vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ two in series
+* ph_x is low in power-down, so the bootstrapped CMFB switches are off and
+* no boosted gate floats above vdd while the stage sleeps.
+xmn_xa       xb1       hold_rawb x_s1      vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.1    ps=3.1
+xmn_xb       x_s1      fb_hb     x_s2      vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.1    ps=3.1
+xmn_xc       x_s2      pdb       vss       vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.1    ps=3.1
+xmp_xa       xb1       hold_rawb vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_xb       xb1       fb_hb     vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_xc       xb1       pdb       vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xmn_xdrv     ph_x      xb1       vss       vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives output short and CMFB switches
 xmp_xdrv     ph_x      xb1       vdd       vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ twice the NMOS for equal edges
 xmn_xb2      xb2       xb1       vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
@@ -231,6 +244,63 @@ xmn_ho2      ho2       ho1       vss       vss  sky130_fd_pr__nfet_01v8    w=1  
 xmp_ho2      ho2       ho1       vdd       vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for equal edges
 xmn_hodrv    ph_hold   ho2       vss       vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 0.2 pF pin, fast fall
 xmp_hodrv    ph_hold   ho2       vdd       vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the NMOS for equal edges
+
+* ============================================================================
+* Freeze guard
+* ============================================================================
+* After reset or power-down the first two holds are not valid yet, and a
+* frozen hold has no refresh to recover. A chain of set-only latches,
+* cleared in reset, steps on each hold and each refresh phase, so valid
+* rises at the start of the third hold and freeze acts from that hold on.
+xmg1c   g1_b     rst_n    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg1s   g1_b     ph_h     vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg1kp  g1_b     g1       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg1kn  g1_b     g1       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg1ip  g1       g1_b     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg1in  g1       g1_b     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+xmg2c   g2_b     rst_n    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg2s   g2_b     ph_x     g2_s1    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg2t   g2_s1    g1       vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg2kp  g2_b     g2       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg2kn  g2_b     g2       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg2ip  g2       g2_b     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg2in  g2       g2_b     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+xmg3c   g3_b     rst_n    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg3s   g3_b     ph_h     g3_s1    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg3t   g3_s1    g2       vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg3kp  g3_b     g3       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg3kn  g3_b     g3       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg3ip  g3       g3_b     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg3in  g3       g3_b     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+xmg4c   g4_b     rst_n    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg4s   g4_b     ph_x     g4_s1    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg4t   g4_s1    g3       vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg4kp  g4_b     g4       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg4kn  g4_b     g4       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg4ip  g4       g4_b     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg4in  g4       g4_b     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+xmg5c   valid_b  rst_n    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg5s   valid_b  ph_h     g5_s1    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg5t   g5_s1    g4       vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg5kp  valid_b  valid    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg5kn  valid_b  valid    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmg5ip  valid    valid_b  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmg5in  valid    valid_b  vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* ============================================================================
+* Test gate enable
+* ============================================================================
+* The test gates open in power-down for the same reason as the CMFB switches.
+xmtn1  tpn  tp_en  tp_s1 vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtn2  tp_s1 pdb   vss   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtp1  tpn  tp_en  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtp2  tpn  pdb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmton  tp_on tpn   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtop  tp_on tpn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * wire load estimates
 cw_ph_s     ph_s      vss 20f

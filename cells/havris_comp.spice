@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt havris_comp inp inn selp seln ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+ out outb vrefp vrefn vdd vss
++ out outb vrefp vrefn clr vdd vss
 
 * ph_s, ph_se, ph_cb and ph_lb are not used inside the cell.
 
@@ -91,6 +91,9 @@ xmn_srqba    outb      onb       vss       vss  sky130_fd_pr__nfet_01v8    w=0.4
 xmn_srqbb    outb      out       vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum
 xmp_srqba    outb      onb       srqb_s1   vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ two in series
 xmp_srqbb    srqb_s1   out       vdd       vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ two in series
+* The decision is cleared while the stage is in reset or power-down, so the
+* latch and every code line downstream sit at a defined level there.
+xmn_srqc     out       clr       vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
 
 * wire load estimates
 cw_tpp      tpp       vss 2f

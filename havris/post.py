@@ -135,20 +135,19 @@ def thd(folder, corner, samples=64, cycles=13):
 
 
 # Conversions of the mc bench: a window 30 mV either side of 0, +VR/2 and -VR/2
-# (the DOUT column of the comparator that decides there), two more at VR/4
-# while the CMFB settles (nine conversions after reset at ss_cold, the startup
-# bench), then +-FS and 40 mV either side of each threshold for the residue
-# range.
+# (the DOUT column of the comparator that decides there), then +-FS and 40 mV
+# either side of each threshold for the residue range. The residue points
+# start at the 7th conversion after reset, later than the 3rd from which the
+# startup bench finds the residue valid at every corner.
 MC_WINDOW = 0.03
 MC_EDGE = 0.04
-MC_SETTLE = 2
 MC_COMPARATORS = ((0.0, 1), (0.5, 0), (-0.5, 2))
 
 
 def mc_plan(vr):
     window = [threshold * vr + side * MC_WINDOW for threshold, _ in MC_COMPARATORS for side in (1, -1)]
     edges = [threshold * vr + side * MC_EDGE for threshold, _ in MC_COMPARATORS for side in (1, -1)]
-    return np.array(window + [vr / 4] * MC_SETTLE + [vr, -vr] + edges)
+    return np.array(window + [vr, -vr] + edges)
 
 
 def mc(folder, corner):
@@ -168,7 +167,7 @@ def mc(folder, corner):
         above, below = bits[column][2 * index], bits[column][2 * index + 1]
         wrong += int(not above) + int(below)
 
-    judged = 2 * len(MC_COMPARATORS) + MC_SETTLE
+    judged = 2 * len(MC_COMPARATORS)
     vo = waves.at(time, waves.differential(table, VOP, VON), pairs[judged:, 1])
     peak = float(np.max(np.abs(vo)))
     return {
@@ -222,7 +221,60 @@ def startup(folder, corner, tolerance=1e-3, ideal_within=5e-3, cm_within=0.05):
     }
 
 
-BENCHES = {"residue": residue, "settle": settle, "thd": thd, "mc": mc, "startup": startup}
+def powerdown(folder, corner, tolerance=1e-3, read_after=425e-9):
+    """Wake time after pd falls, and the hold that a freeze set while asleep takes."""
+    columns = ("v(pd)", VOP, VON, HOLD)
+    wake = waves.read_table(folder / "powerdown_wake.dat", columns)
+    frozen = waves.read_table(folder / "powerdown_freeze.dat", columns)
+
+    # Plain wake: every hold after pd falls, judged against the last one
+    time = wake["time"]
+    falls = waves.crossings(time, wake["v(pd)"], corner.vdd / 2, rising=False)
+    if not falls.size:
+        raise waves.WaveError("pd never falls in the wake run")
+    pairs = holds(wake, corner.vdd)
+    pairs = pairs[pairs[:, 0] > falls[0]]
+    if len(pairs) < 4:
+        raise waves.WaveError(f"{len(pairs)} holds after pd falls; 4 needed")
+    vo = waves.at(time, waves.differential(wake, VOP, VON), pairs[:, 1])
+    steady = vo[-1]
+    if abs(vo[-2] - steady) > tolerance / 4:
+        raise measure.MeasureError(f"the last two holds differ by {abs(vo[-2] - steady) * 1e3:.3f} mV, "
+                                   "so the run ends before the residue is steady")
+    off = np.nonzero(np.abs(vo - steady) > tolerance)[0]
+    first = off[-1] + 1 if off.size else 0
+    length = float(np.median(pairs[:, 1] - pairs[:, 0]))
+    wake_us = (pairs[first, 1] - falls[0]) * 1e6
+
+    # Wake with freeze set: the frozen hold is the first that outlasts a
+    # normal hold by half, or never ends
+    time = frozen["time"]
+    falls = waves.crossings(time, frozen["v(pd)"], corner.vdd / 2, rising=False)
+    if not falls.size:
+        raise waves.WaveError("pd never falls in the freeze run")
+    starts = waves.crossings(time, frozen[HOLD], corner.vdd / 2, rising=True)
+    ends = waves.crossings(time, frozen[HOLD], corner.vdd / 2, rising=False)
+    starts = starts[starts > falls[0]]
+    lasting = np.array([(ends[ends > start][0] if np.any(ends > start) else time[-1]) - start
+                        for start in starts])
+    long = np.nonzero(lasting > 1.5 * length)[0]
+    if not long.size:
+        raise measure.MeasureError("no hold is frozen after the wake")
+    # Read as a tester does, 425 ns after ph_hold rises
+    frozen_start = starts[long[0]]
+    if time[-1] < frozen_start + read_after:
+        raise waves.WaveError("the run ends before the frozen hold is read")
+    read = waves.at(time, waves.differential(frozen, VOP, VON), np.array([frozen_start + read_after]))[0]
+    return {
+        "wake_us": wake_us,
+        "first_valid_hold": first + 1,
+        "frozen_hold": int(long[0]) + 1,
+        "freeze_error_mv": abs(read - steady) * 1e3,
+    }
+
+
+BENCHES = {"residue": residue, "settle": settle, "thd": thd, "mc": mc, "startup": startup,
+           "powerdown": powerdown}
 
 
 def main(arguments=None, environment=None):

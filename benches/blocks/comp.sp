@@ -56,8 +56,8 @@ rclk     clk_src  clk      50
 vrst     rst_n    0        pwl(0 0 12n 0 12.5n {vdd})
 vfrz     freeze   0        0
 
-xclk     clk rst_n freeze ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+        ph_h ph_hb ph_x ph_xb ph_hold vdd vss havris_clkgen
+xclk     clk rst_n vss freeze vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
++        ph_h ph_hb ph_x ph_xb ph_hold tp_on vdd vss havris_clkgen
 
 * the rest of the stage on each phase line
 cl_s     ph_s     vss      100f
@@ -72,11 +72,11 @@ cl_hold  ph_hold  vss      0.2p
 * Comparators, 0, +VR/2 and -VR/2
 * ============================================================================
 xzero    bankp0 bankn0 vss vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+        out0 outb0 vrefpc vrefnc vddc vss havris_comp
++        out0 outb0 vrefpc vrefnc vss vddc vss havris_comp
 xplus    bankpp banknp sel vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+        outp outbp vrefpc vrefnc vddc vss havris_comp
++        outp outbp vrefpc vrefnc vss vddc vss havris_comp
 xminus   bankpn banknn vss sel ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+        outn outbn vrefpc vrefnc vddc vss havris_comp
++        outn outbn vrefpc vrefnc vss vddc vss havris_comp
 
 * Decode inputs and routing. The outb loads return to the supply so that each
 * SR latch powers up with out low, and a decision of 1 shows as an edge.

@@ -29,7 +29,7 @@ vpxb  ph_xb 0 {vdd}
 * ============================================================================
 * Device under test
 * ============================================================================
-xbias ibias vbn vbp vbcn vbcp vdd vss havris_bias
+xbias ibias vbn vbp vbcn vbcp vdd vss rst_stage_n rst_stage vdd vss havris_bias
 xdut  inp inn outp outn ph_h ph_hb ph_x ph_xb vrefp vrefn vbn vbp vbcn vbcp
 +     cms cmd vdd vdd vss havris_ota
 clp   outp 0 {cout}

@@ -21,7 +21,7 @@ vinn  inn_s 0 {vicm-0.15}
 rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
 cop   vop     0 {cload}

@@ -4,10 +4,10 @@
 
 .include ../../top/havris_core.spice
 
-.subckt havris_mdac_cosim vinp vinn vrefp vrefn ibias clk rst_n vop von
+.subckt havris_mdac_cosim vinp vinn vrefp vrefn ibias clk rst_n pd vop von
 + dout2 dout1 dout0 ph_hold tck tdi tcs tdo tp_p tp_n vdd vss
 
-xcore vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xcore vinp vinn vrefp vrefn ibias clk rst_n pd vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss havris_core
 
 * ============================================================================

@@ -34,7 +34,7 @@ vpar1 par_vicm 0 {vicm}
 vpar2 par_fclk 0 {fclk}
 
 * == Stage, test port idle ===================================================
-xdut vinp vinn vrefp vrefn ibias clk rst_n vop von dout2 dout1 dout0 ph_hold
+xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
 + tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
 * == Loads ===================================================================
@@ -55,9 +55,9 @@ rtpn  tp_n    0 100meg
 let vicm = @vpar1[dc]
 let tconv = 2/@vpar2[dc]
 let vr = @vrp[dc] - @vrn[dc]
-let warm = 9
-let levels = vector(17)
-let tags = vector(17)
+let warm = 3
+let levels = vector(11)
+let tags = vector(11)
 let i = 0
 while i < warm
   let levels[i] = 0.3
