@@ -43,7 +43,7 @@ vtpe  tp_en    0 0
 vpar1 par_vdd 0 {vdd}
 
 xdut vinp vinn vrefp vrefn ibias clk rst_n pd vop von dout2 dout1 dout0 ph_hold
-+ tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd 0 havris_core
++ clk_ctrl tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd 0 havris_core
 
 * == Loads, tester pins on the test gates ====================================
 cop   vop     0 {cload}

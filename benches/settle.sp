@@ -33,7 +33,7 @@ rfrz  frz_s freeze 50
 
 * == Stage, test port idle ===================================================
 xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
-+ tp_p tp_n 0 0 0 0 freeze 0 vdd 0 havris_core
++ clk_ctrl tp_p tp_n 0 0 0 0 freeze 0 vdd 0 havris_core
 
 * == Loads ===================================================================
 cop   vop     0 {cload}

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt havris_clkgen clk rst_n pd freeze tp_en ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+ ph_h ph_hb ph_x ph_xb ph_hold tp_on vdd vss
++ ph_h ph_hb ph_x ph_xb ph_hold clk_ctrl tp_on vdd vss
 
 * ============================================================================
 * Input buffers
@@ -14,6 +14,9 @@ xmn_clkb     clkb1     clk       vss       vss  sky130_fd_pr__nfet_01v8    w=0.8
 xmn_clkbp    clkb1     pd        vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xmp_clkb     clkb1     clk       clkb_s1   vdd  sky130_fd_pr__pfet_01v8    w=3.36  l=0.15  ad=0.974  as=0.974  pd=7.3    ps=7.3
 xmp_clkbp    clkb_s1   pd        vdd       vdd  sky130_fd_pr__pfet_01v8    w=3.36  l=0.15  ad=0.974  as=0.974  pd=7.3    ps=7.3
+* Clock of the test controller, stopped high in power-down with clk1
+xmn_ctl      clk_ctrl  clkb1     vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xmp_ctl      clk_ctrl  clkb1     vdd       vdd  sky130_fd_pr__pfet_01v8    w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
 xmn_pd       pdb       pd        vss       vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 xmp_pd       pdb       pd        vdd       vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xmn_clk      clk1      clkb1     vss       vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ fans out to four gates

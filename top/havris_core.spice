@@ -11,13 +11,13 @@
 .include ../cells/havris_clkgen.spice
 
 .subckt havris_core vinp vinn vrefp vrefn ibias clk rst_n pd vop von
-+ dout2 dout1 dout0 ph_hold tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss
++ dout2 dout1 dout0 ph_hold clk_ctrl tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss
 
 * Phases
 * The stage's own reset, rst_stage_n, is held low in power-down and until
 * the bias has arrived after it.
 xclk clk rst_stage_n pd freeze tp_en ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb ph_h ph_hb
-+ ph_x ph_xb ph_hold tp_on vdd vss havris_clkgen
++ ph_x ph_xb ph_hold clk_ctrl tp_on vdd vss havris_clkgen
 
 * Capacitor array and switches
 xcap vinp vinn sump sumn vop von vrefp vrefn ph_s ph_se ph_seb ph_h

@@ -10,8 +10,12 @@
 + dout2 dout1 dout0 ph_hold tck tdi tcs tdo tp_p tp_n vdd vss
 
 xcore vinp vinn vrefp vrefn ibias clk rst_n pd vop von dout2 dout1 dout0 ph_hold
-+ tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss havris_core
++ clk_ctrl tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss havris_core
 
-xctrl clk rst_n tck tdi tcs tdo force_en fdo fk1 fk2 freeze tp_en vdd vss havris_ctrl
+* The controller's clock comes from the core and stops in power-down
+xctrl clk_ctrl rst_n tck tdi tcs tdo force_en fdo fk1 fk2 freeze tp_en vdd vss havris_ctrl
+
+* wire load estimate, clock generator to the controller, 100 um
+cw_clk_ctrl clk_ctrl vss 10f
 
 .ends havris_mdac

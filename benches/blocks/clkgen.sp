@@ -24,7 +24,7 @@ rfrz     frz_src  freeze   50
 * Device under test and loads
 * ============================================================================
 xdut     clk rst_n vss freeze vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+        ph_h ph_hb ph_x ph_xb ph_hold tp_on vdd vss havris_clkgen
++        ph_h ph_hb ph_x ph_xb ph_hold clk_ctrl tp_on vdd vss havris_clkgen
 
 * switch gates per phase line: 20 fF per bootstrapped switch enable,
 * 2 fF per plain gate, plus routing

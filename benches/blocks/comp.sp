@@ -57,7 +57,7 @@ vrst     rst_n    0        pwl(0 0 12n 0 12.5n {vdd})
 vfrz     freeze   0        0
 
 xclk     clk rst_n vss freeze vss ph_s ph_se ph_seb ph_c ph_cb ph_l ph_lb
-+        ph_h ph_hb ph_x ph_xb ph_hold tp_on vdd vss havris_clkgen
++        ph_h ph_hb ph_x ph_xb ph_hold clk_ctrl tp_on vdd vss havris_clkgen
 
 * the rest of the stage on each phase line
 cl_s     ph_s     vss      100f

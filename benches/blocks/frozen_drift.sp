@@ -46,7 +46,7 @@ rtpen tpen_s tp_en 50
 
 * == Stage ===================================================================
 xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
-+ tp_p tp_n 0 0 0 0 freeze tp_en vdd 0 havris_core
++ clk_ctrl tp_p tp_n 0 0 0 0 freeze tp_en vdd 0 havris_core
 
 * == Loads, a tester's DC measure on the test pins ===========================
 cop   vop     0 {cload}

@@ -22,7 +22,7 @@ rinp  inp_s vinp 50
 rinn  inn_s vinn 50
 
 xdut vinp vinn vrefp vrefn ibias clk rst_n 0 vop von dout2 dout1 dout0 ph_hold
-+ tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
++ clk_ctrl tp_p tp_n 0 0 0 0 0 0 vdd 0 havris_core
 
 cop   vop     0 {cload}
 con   von     0 {cload}

@@ -8,7 +8,7 @@
 + dout2 dout1 dout0 ph_hold tck tdi tcs tdo tp_p tp_n vdd vss
 
 xcore vinp vinn vrefp vrefn ibias clk rst_n pd vop von dout2 dout1 dout0 ph_hold
-+ tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss havris_core
++ clk_ctrl tp_p tp_n force_en fdo fk1 fk2 freeze tp_en vdd vss havris_core
 
 * ============================================================================
 * Controller in Icarus
@@ -19,7 +19,7 @@ xcore vinp vinn vrefp vrefn ibias clk rst_n pd vop von dout2 dout1 dout0 ph_hold
 * delay, because a shorter one let ngspice fall behind the time that
 * Icarus had reached (doc/notes/testmode-cosim-delay.md). An unknown
 * output reads as low, the state of the test ports after reset.
-ain   [clk rst_n tck tdi tcs] [clk_d rst_d tck_d tdi_d tcs_d] ctrl_in
+ain   [clk_ctrl rst_n tck tdi tcs] [clk_d rst_d tck_d tdi_d tcs_d] ctrl_in
 aref  [tdo_d force_d fdo_d fk1_d fk2_d freeze_d tp_d] [tdo_a force_a fdo_a fk1_a fk2_a freeze_a tp_a] ctrl_out
 actrl [clk_d rst_d tck_d tdi_d tcs_d] [tdo_d force_d fdo_d fk1_d fk2_d freeze_d tp_d] ctrl_logic
 
