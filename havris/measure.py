@@ -57,6 +57,32 @@ def gain_fit(vin, vo, k):
     return float(solution[0])
 
 
+def segment_fits(vin, vo, k):
+    """Slope and residual of VO against each row of vin, one offset for each segment K.
+
+    vin holds one row of inputs for each candidate (for example VIN read at
+    several instants); vo and k are shared. Returns (slopes, sums of squared
+    residuals), one of each a row: the fit of gain_fit, done for every row at
+    once by taking each segment's mean out of VIN and VO.
+    """
+    vin = np.atleast_2d(np.asarray(vin, dtype=float))
+    vo, k = np.asarray(vo, dtype=float), np.asarray(k, dtype=float)
+    if vin.shape[1:] != vo.shape or vo.shape != k.shape or vo.size < 3:
+        raise MeasureError("segment fits need three or more points of equal length")
+    vin_c, vo_c = vin.copy(), vo.copy()
+    for segment in set(k.tolist()):
+        inside = k == segment
+        vin_c[:, inside] -= vin[:, inside].mean(axis=1, keepdims=True)
+        vo_c[inside] -= vo[inside].mean()
+    spread = np.sum(vin_c ** 2, axis=1)
+    if np.any(spread <= 1e-12 * vo.size):
+        raise MeasureError("segment fit is singular: the inputs do not vary within their segments")
+    cross = vin_c @ vo_c
+    slopes = cross / spread
+    residuals = np.maximum(np.sum(vo_c ** 2) - slopes * cross, 0.0)
+    return slopes, residuals
+
+
 def lsb(vr, bits=BITS):
     """LSB of the converter: full scale 2 VR differential."""
     return 2 * vr / 2 ** bits

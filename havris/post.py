@@ -111,6 +111,50 @@ def settle(folder, corner):
     return figures
 
 
+# The charge is frozen when the top-plate reset opens, ahead of the rising
+# crossing of ph_seb (its gate) by the driver's slope, plus the tracking lag
+# of the sampled node: about 0.97 ns at ss_cold. The instant is found from the
+# waveforms, as the delay before the crossing at which VIN best explains VO
+# (doc/notes/thd-sampling-instant.md), searched from 1 ns after the crossing to
+# 4 ns before it.
+INSTANT_WINDOW = (-1e-9, 4e-9)
+INSTANT_STEP = 10e-12
+INSTANT_MARGIN = 0.1e-9
+INSTANT_CONTRAST = 4.0  # of the squared residual, worst over best
+
+
+def fit_at_delay(time, vin_wave, crossings, vo, k, delays):
+    """Gain and squared residual of VO against VIN read each delay before the crossings."""
+    delays = np.atleast_1d(np.asarray(delays, dtype=float))
+    instants = crossings[None, :] - delays[:, None]
+    vin = waves.at(time, vin_wave, instants.ravel()).reshape(instants.shape)
+    return measure.segment_fits(vin, vo, k)
+
+
+def sampling_delay(time, vin_wave, crossings, vo, k, window=INSTANT_WINDOW, step=INSTANT_STEP):
+    """Delay before the ph_seb crossings at which the segment fit of VO on VIN is best.
+
+    A wrong instant leaves a quadrature error on a sine, so the residual has one
+    clear minimum. The search fails if that minimum lies on the window's bound
+    or if the residual hardly changes across the window (a held or garbled input).
+    """
+    low, high = window
+    coarse = np.arange(low, high + step / 2, step)
+    _, residuals = fit_at_delay(time, vin_wave, crossings, vo, k, coarse)
+    best = int(np.argmin(residuals))
+    if residuals.max() < INSTANT_CONTRAST * max(residuals[best], 1e-30):
+        raise waves.WaveError("the fit of VO on VIN barely changes with the sampling instant "
+                              f"(residual {np.sqrt(residuals[best] / vo.size) * 1e3:.3g} mV rms at best, "
+                              f"{np.sqrt(residuals.max() / vo.size) * 1e3:.3g} at worst), "
+                              "so VIN does not follow a sine that VO tracks")
+    if coarse[best] - low < INSTANT_MARGIN or high - coarse[best] < INSTANT_MARGIN:
+        raise waves.WaveError(f"the sampling instant lies on the bound of its search, {coarse[best] * 1e9:.2f} ns "
+                              f"before the ph_seb crossing (searched {low * 1e9:g} to {high * 1e9:g} ns)")
+    fine = np.linspace(coarse[best] - step, coarse[best] + step, 201)
+    _, residuals = fit_at_delay(time, vin_wave, crossings, vo, k, fine)
+    return float(fine[int(np.argmin(residuals))])
+
+
 def thd(folder, corner, samples=64, cycles=13):
     table = waves.read_table(folder / "thd.dat", ("v(vinp)", "v(vinn)", "v(xdut.ph_seb)", VOP, VON, HOLD, *DOUT))
     pairs = holds(table, corner.vdd)
@@ -119,19 +163,22 @@ def thd(folder, corner, samples=64, cycles=13):
     pairs = pairs[-samples:]
     _, vo, k = conversions(table, corner, pairs)
     rebuilt = measure.reconstruct(vo, k, corner.vr)
+    figures = {"thd_dbc": measure.thd_dbc(rebuilt, cycles), "sndr_db": measure.sndr_db(rebuilt, cycles)}
 
-    # Input at the sampling instant. The top-plate reset opens as ph_seb rises,
-    # which comes ahead of the fall of ph_se by the driver delay.
+    # Input at the sampling instant, found before the rising crossing of ph_seb
+    # (the gate of the top-plate reset PMOS) that precedes each hold
     time = table["time"]
     rises = waves.crossings(time, table["v(xdut.ph_seb)"], corner.vdd / 2, rising=True)
-    instants = np.array([rises[rises < start][-1] for start in pairs[:, 0]])
-    vin = waves.at(time, waves.differential(table, "v(vinp)", "v(vinn)"), instants)
-    return {
-        "thd_dbc": measure.thd_dbc(rebuilt, cycles),
-        "sndr_db": measure.sndr_db(rebuilt, cycles),
-        "gain": measure.gain_fit(vin, vo, k),
-        "amplitude_v": measure.fundamental_amplitude(rebuilt, cycles),
-    }
+    if rises.size == 0 or rises[0] >= pairs[0, 0]:
+        raise waves.WaveError("ph_seb does not rise before the first measured hold")
+    crossings = np.array([rises[rises < start][-1] for start in pairs[:, 0]])
+    vin_wave = waves.differential(table, "v(vinp)", "v(vinn)")
+    delay = sampling_delay(time, vin_wave, crossings, vo, k)
+    vin = waves.at(time, vin_wave, crossings - delay)
+    figures["gain"] = measure.gain_fit(vin, vo, k)
+    figures["sampling_delay_ns"] = delay * 1e9
+    figures["amplitude_v"] = measure.fundamental_amplitude(rebuilt, cycles)
+    return figures
 
 
 # Conversions of the mc bench: a window 30 mV either side of 0, +VR/2 and -VR/2

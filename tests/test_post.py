@@ -151,12 +151,27 @@ def test_settle_needs_frozen_holds(tmp_path):
 
 # == thd =====================================================================
 
-def thd_table(folder, gain, cycles=13):
+# The synthetic stage's ph_seb crosses vdd / 2 10 ns before each hold, on a
+# 1 ns ramp, and the stage samples its continuous sine input `delay` ahead of
+# that crossing, as the top-plate reset and the tracking lag do at ss_cold.
+SEB_CROSSING = TCONV / 2 - 10e-9
+THD_STEP = 0.25e-9
+
+
+def thd_table(folder, gain, cycles=13, delay=0.97e-9, held=False):
     count = 72
-    levels = VR * np.sin(2 * np.pi * cycles * np.arange(count) / 64 + 0.3)
-    time, vin, vo, hold, code, number = schedule(list(levels), gain=gain)
-    # Sampling instant: a rising edge of ph_seb 10 ns before each hold
-    phase_seb = np.where((time % TCONV) < TCONV / 2 - 10e-9, 0.0, VDD)
+    frequency = cycles / 64 / TCONV
+    # A phase of 0.373 at the samples: there a 0.97 ns error in the instant
+    # moves the fit's gain by 0.0055, as at ss_cold (at 0.3 by only 0.0005, as
+    # the share of rising and falling slopes in each segment varies with it)
+    sampled_at = np.arange(count) * TCONV + SEB_CROSSING - delay
+    phase = 0.373 - 2 * np.pi * frequency * (SEB_CROSSING - delay)
+    levels = VR * np.sin(2 * np.pi * frequency * sampled_at + phase)
+    time, vin, vo, hold, code, number = schedule(list(levels), step=THD_STEP, gain=gain)
+    if not held:
+        vin = VR * np.sin(2 * np.pi * frequency * time + phase)
+    ramp = ((time % TCONV) - SEB_CROSSING) / 1e-9 + 0.5
+    phase_seb = VDD * np.clip(ramp, 0.0, 1.0)
     write(folder / "thd.dat", {"time": time, "v(vinp)": VICM + vin / 2, "v(vinn)": VICM - vin / 2,
                                "v(xdut.ph_seb)": phase_seb, "v(vop)": VICM + vo / 2, "v(von)": VICM - vo / 2,
                                "v(ph_hold)": hold, "v(dout2)": code[0], "v(dout1)": code[1], "v(dout0)": code[2]})
@@ -172,6 +187,49 @@ def test_thd_of_gain_error(tmp_path):
 def test_thd_of_ideal_stage_is_low(tmp_path):
     thd_table(tmp_path, gain=2 * (1 - 1e-6))
     assert post.thd(tmp_path, post.Corner(ENVIRONMENT))["thd_dbc"] < -100
+
+
+@pytest.mark.parametrize("delay", [0.97e-9, 0.4e-9, 2.5e-9])
+def test_thd_finds_the_sampling_instant(tmp_path, delay):
+    # The gain is exact and the instant within 2 ps, whatever the delay, so a
+    # constant in place of the search fails at 0.4 and 2.5 ns
+    gain = 2 * (1 - 0.0015)
+    thd_table(tmp_path, gain=gain, delay=delay)
+    figures = post.thd(tmp_path, post.Corner(ENVIRONMENT))
+    assert figures["sampling_delay_ns"] == pytest.approx(delay * 1e9, abs=0.002)
+    assert figures["gain"] == pytest.approx(gain, abs=1e-5)
+
+
+def test_thd_gain_at_a_wrong_instant_differs(tmp_path):
+    # Read at the ph_seb crossing, 0.97 ns late, or 0.1 ns late, the same
+    # stage gives another gain, outside the 1e-5 of the test above
+    gain = 2 * (1 - 0.0015)
+    thd_table(tmp_path, gain=gain, delay=0.97e-9)
+    table = waves.read_table(tmp_path / "thd.dat")
+    pairs = post.holds(table, VDD)[-64:]
+    _, vo, k = post.conversions(table, post.Corner(ENVIRONMENT), pairs)
+    rises = waves.crossings(table["time"], table["v(xdut.ph_seb)"], VDD / 2, rising=True)
+    crossings = np.array([rises[rises < start][-1] for start in pairs[:, 0]])
+    vin_wave = waves.differential(table, "v(vinp)", "v(vinn)")
+    gains, _ = post.fit_at_delay(table["time"], vin_wave, crossings, vo, k, [0.0, 0.87e-9, 0.97e-9])
+    assert gains[2] == pytest.approx(gain, abs=1e-5)
+    assert abs(gains[0] - gain) > 3e-3
+    assert abs(gains[1] - gain) > 3e-5
+
+
+def test_thd_instant_beyond_the_search_fails(tmp_path):
+    # 5 ns before the crossing lies outside the 4 ns searched
+    thd_table(tmp_path, gain=1.997, delay=5e-9)
+    with pytest.raises(waves.WaveError, match="bound of its search"):
+        post.thd(tmp_path, post.Corner(ENVIRONMENT))
+    assert post.main(["thd", str(tmp_path)], ENVIRONMENT) == 1
+
+
+def test_thd_of_a_held_input_fails(tmp_path):
+    # An input that does not move about the crossing tells no instant
+    thd_table(tmp_path, gain=1.997, held=True)
+    with pytest.raises(waves.WaveError, match="barely changes"):
+        post.thd(tmp_path, post.Corner(ENVIRONMENT))
 
 
 def test_thd_of_another_frequency_fails(tmp_path):
