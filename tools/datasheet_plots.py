@@ -8,15 +8,23 @@ Usage: datasheet_plots.py RUN_FOLDER OUT_FOLDER [--model RECORDS_FOLDER] [--ota 
 
 RUN_FOLDER is a run of signoff/havris.toml (build/signoff/havris), and
 OTA_RUN_FOLDER defaults to the havris_ota run beside it. Without --model the
-model figure is skipped. A missing or garbled input fails its figure, and any
-failed figure ends with exit status 1.
+model figure is skipped.
+
+Every input is checked before any figure is written: a missing one is named
+and ends with exit status 1, leaving OUT_FOLDER as it was. The figures are
+then drawn into a temporary folder inside OUT_FOLDER, and replace the ones
+there only once every figure is complete, so a garbled input also leaves
+every figure in OUT_FOLDER as it was (exit status 1).
 """
 
 import argparse
 import inspect
 import math
+import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -109,9 +117,15 @@ def new_figure(rows=1, heights=None):
 
 
 def save(figure, path, title, source):
-    figure.savefig(path, dpi=DPI, metadata={"Title": title, "Source": str(source)},
-                   pil_kwargs={"optimize": True})
-    plt.close(figure)
+    """Write the figure to a temporary file beside path, then put it in path's place."""
+    partial = path.with_name(f".{path.stem}.{os.getpid()}.partial.png")
+    try:
+        figure.savefig(partial, dpi=DPI, metadata={"Title": title, "Source": str(source)},
+                       pil_kwargs={"optimize": True})
+        os.replace(partial, path)
+    finally:
+        plt.close(figure)
+        partial.unlink(missing_ok=True)
     return path.stat().st_size
 
 
@@ -402,6 +416,44 @@ def model_sndr(records, out):
     return save(figure, out / "model_sndr.png", "Model SNDR against level", records)
 
 
+# == Inputs of each figure ===================================================
+
+def inputs_of(name, source):
+    """The files that the figure reads from its source folder, before any is parsed.
+
+    Sample folders and the model's records are listed from what is there, so
+    a missing listing is itself the missing input.
+    """
+    source = Path(source)
+    if name == "residue_transfer.png":
+        return [source / "spec" / "residue" / corner / file for corner in CORNERS for file in ("run.sp", "residue.dat")]
+    if name == "spectrum.png":
+        return [source / "spec" / "thd" / "tt" / file for file in ("run.sp", "thd.dat")]
+    if name == "loop_gain.png":
+        return [source / "spec" / "ota_ac" / corner / "ota_ac.dat" for corner in CORNERS]
+    if name == "mc_residue.png":
+        return [folder / file for folder in samples(source / "spec" / "mc") for file in ("run.sp", "post.log")]
+    if name == "thresholds.png":
+        return [folder / "run.log" for folder in samples(source / "spec" / "comp")]
+    if name == "model_sndr.png":
+        return [source / "records.md"] + [path for _, path in level_records(source)]
+    raise PlotError(f"no figure {name}")
+
+
+def missing_inputs(plots):
+    """[(figure, what is missing)] over every figure, before anything is drawn."""
+    missing = []
+    for name, source, _ in plots:
+        if not Path(source).is_dir():
+            missing.append((name, f"missing input {source} (no such folder)"))
+            continue
+        try:
+            missing += [(name, f"missing input {path}") for path in inputs_of(name, source) if not path.is_file()]
+        except PlotError as error:
+            missing.append((name, str(error)))
+    return missing
+
+
 # == Command =================================================================
 
 def main(arguments=None):
@@ -415,33 +467,49 @@ def main(arguments=None):
     ota_run = options.ota or options.run.parent / "havris_ota"
     comp_run = options.comp or options.run.parent / "havris.sim.comp"
 
-    plots = [("residue_transfer.png", options.run, lambda: residue_transfer(options.run, options.out)),
-             ("spectrum.png", options.run, lambda: spectrum(options.run, options.out)),
-             ("loop_gain.png", ota_run, lambda: loop_gain(ota_run, options.out)),
-             ("mc_residue.png", options.run, lambda: mc_residue(options.run, options.out)),
-             ("thresholds.png", comp_run, lambda: thresholds(comp_run, options.out))]
+    plots = [("residue_transfer.png", options.run, residue_transfer),
+             ("spectrum.png", options.run, spectrum),
+             ("loop_gain.png", ota_run, loop_gain),
+             ("mc_residue.png", options.run, mc_residue),
+             ("thresholds.png", comp_run, thresholds)]
     if options.model:
-        plots.append(("model_sndr.png", options.model, lambda: model_sndr(options.model, options.out)))
-
-    options.out.mkdir(parents=True, exist_ok=True)
-    failed = []
-    for name, source, draw in plots:
-        # Delete the old picture first, so a failed figure leaves none
-        (options.out / name).unlink(missing_ok=True)
-        try:
-            size = draw()
-        except (PlotError, waves.WaveError, measure.MeasureError, OSError) as error:
-            plt.close("all")
-            failed.append(name)
-            print(f"error: {name}: {error}", file=sys.stderr)
-            continue
-        print(f"{options.out / name}: {size} bytes, from {source}")
-
-    if not options.model:
+        plots.append(("model_sndr.png", options.model, model_sndr))
+    else:
         print("model_sndr.png: skipped, no records folder given (--model)", file=sys.stderr)
-    if failed:
-        print(f"error: {len(failed)} of {len(plots)} figures failed: {', '.join(failed)}", file=sys.stderr)
+
+    # Every input first: a missing one leaves every figure as it was
+    missing = missing_inputs(plots)
+    if missing:
+        for name, what in missing:
+            print(f"error: {name}: {what}", file=sys.stderr)
+        print(f"error: {len(missing)} inputs missing or unreadable; no figure written, "
+              f"those in {options.out} are unchanged", file=sys.stderr)
         return 1
+
+    # Every figure into a folder of its own, which replaces the committed
+    # ones only once all are complete
+    options.out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".datasheet_plots.", dir=options.out))
+    try:
+        failed, drawn = [], []
+        for name, source, draw in plots:
+            try:
+                size = draw(source, staging)
+            except (PlotError, waves.WaveError, measure.MeasureError, OSError) as error:
+                plt.close("all")
+                failed.append(name)
+                print(f"error: {name}: {error}", file=sys.stderr)
+                continue
+            drawn.append((name, source, size))
+        if failed:
+            print(f"error: {len(failed)} of {len(plots)} figures failed: {', '.join(failed)}; no figure written, "
+                  f"those in {options.out} are unchanged", file=sys.stderr)
+            return 1
+        for name, source, size in drawn:
+            os.replace(staging / name, options.out / name)
+            print(f"{options.out / name}: {size} bytes, from {source}")
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
     return 0
 
 
