@@ -7,7 +7,7 @@ CONFIG  := signoff/havris.toml
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL    := build/ctrl
 
-.PHONY: all ctrl ctrl-flow layout layout-png test typical signoff check ron comp-mc blocks crossings \
+.PHONY: all setup ctrl ctrl-flow layout layout-png test typical signoff check ron comp-mc blocks crossings \
         model-records datasheet-plots frozen-drift clean
 
 all: ctrl layout
@@ -62,16 +62,24 @@ layout-png: layout
 	    $(KLAYOUT_PY) tools/layout_png.py $(GDS)/$$cell.gds doc/img/$$cell.png 900 || exit 1; \
 	done
 
+# == Python packages =========================================================
+# What the measurements, tools and tests import, from requirements.txt. Quick
+# once they are there, so every target that runs Python asks for them.
+
+setup:
+	@PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 \
+	    $(PYTHON) -m pip install -q -r requirements.txt
+
 # == Tests and sign-off ======================================================
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The stage at typical: power, settling, residue and THD, side by side, each
 # printed as soon as it ends (shortest first)
 TYPICAL := power settle residue thd
 
-typical: ctrl layout
+typical: setup ctrl layout
 	mkdir -p build/typical
 	for bench in $(TYPICAL); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log 2>&1 & \
@@ -147,7 +155,7 @@ model-records: ctrl layout
 RUN   ?= build/signoff/havris
 MODEL ?= doc/model
 
-datasheet-plots:
+datasheet-plots: setup
 	$(PYTHON) tools/datasheet_plots.py $(RUN) doc/img --model $(MODEL)
 
 clean:
@@ -156,7 +164,7 @@ clean:
 # == Whole check: the README's test command ==================================
 # Fails on a failed test or SIGNOFF FAIL; prints what is still pending.
 
-check: ctrl layout
+check: setup ctrl layout
 	$(PYTHON) -m pytest -q tests
 	failed=0; \
 	for config in $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml)); do \
