@@ -75,22 +75,13 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The stage at typical: power, settling, residue and THD, side by side, each
-# printed as soon as it ends (shortest first)
-TYPICAL := power settle residue thd
+# The stage at typical: power, settling, residue and THD, side by side
+# (longest first), each row printed with its limit and margin
+TYPICAL       := thd residue settle power
+TYPICAL_CORES ?= 4
 
 typical: setup ctrl layout
-	mkdir -p build/typical
-	for bench in $(TYPICAL); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log 2>&1 & \
-	    echo $$! > build/typical/$$bench.pid; \
-	done; \
-	status=0; \
-	for bench in $(TYPICAL); do \
-	    wait $$(cat build/typical/$$bench.pid) || status=1; \
-	    cat build/typical/$$bench.log; \
-	done; \
-	exit $$status
+	@$(PYTHON) tools/typical.py --cores $(TYPICAL_CORES) build/typical $(TYPICAL)
 
 signoff: ctrl layout
 	signoff run $(CONFIG)
