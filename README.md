@@ -116,19 +116,31 @@ supply, temperature, process and passive ranges (on the schematic) are in doc/cr
 `signoff` is a required tool: it is the project's sign-off, and its last line decides. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
 
-The stage at typical, printing its power, settling, residue and THD figures. The four benches
-run side by side, one core each, and each prints as it ends. In one run on 8 otherwise idle
-cores (commit 7662f53, drawn cells extracted) the whole target took 699 s, set by the THD
-bench's 7.4 us transient. Settling and power ended after about 200 s and the residue after
-350 s:
+A machine with the kit and the tools needs nothing more. Every target that runs Python first
+installs the packages of requirements.txt (`make setup`, which runs `python3 -m pip install -q -r
+requirements.txt`), and CI installs the same file.
+
+The quick test runs the measurement and tool tests under pytest, in about a minute:
+
+```
+make test
+```
+
+The stage at typical runs its THD, residue, settling and power benches side by side, one core
+each (`TYPICAL_CORES=2` runs two at a time). It prints each bench as it ends, then the cells that
+were extracted, each row with its limit and margin, the bench's other figures (the gain and the
+sampling instant beside THD among them) and a closing line with the rows met and missed and the
+wall time. A missing or unreadable result, or a missed row, fails the target. The runs stay in
+build/typical. In one run on 8 otherwise idle cores (commit 7662f53, drawn cells extracted) the
+four benches took 699 s, set by the THD bench's 7.4 us transient. Settling and power ended after
+about 200 s and the residue after 350 s:
 
 ```
 make typical
 ```
 
-The tests: the controller netlist is built from source, the measurement tests run under pytest,
-every configuration in signoff/ is signed off, and the pending list is printed. This is what CI
-runs (`.ci/run`, which also installs what it needs).
+The whole check builds the controller netlist from source, runs the tests, signs off every
+configuration in signoff/ and prints the pending list. This is what CI runs (`.ci/run`):
 
 ```
 make check
