@@ -4,6 +4,7 @@
 
 import importlib.util
 import io
+import os
 from pathlib import Path
 
 import pytest
@@ -111,3 +112,47 @@ def test_every_typical_bench_has_rows_in_the_limits():
     for bench in ("power", "settle", "residue", "thd"):
         assert typical.rows_of(limits, bench)
     assert typical.drawn_cells(typical.read_toml(ROOT / typical.CONFIG))
+
+
+def test_failed_run_with_rows_met_fails(tmp_path):
+    bench_run(tmp_path, "thd", [("thd", -67.5)])
+    stream = io.StringIO()
+    failures = typical.report(tmp_path, ["thd"], LIMITS, CONFIG, 700.0, stream, statuses={"thd": 1})
+    assert failures == [f"thd: signoff sim ended with exit status 1; see {tmp_path / 'thd'}.log"]
+
+
+FAKE_SIGNOFF = """#!/bin/sh
+# Stands in for signoff sim: writes one bench's files into --out, or none
+while [ $# -gt 1 ]; do [ "$1" = --out ] && out=$2; shift; done
+[ -n "$FAKE_FAIL" ] && exit 2
+mkdir -p "$out/spec/thd/tt"
+printf 'row,where,value,unit,netlist\\nthd,tt,-67.5,dBc,configured\\n' > "$out/spec/values.csv"
+printf '* havris_ota, extracted by Magic\\n* havris_capdac, extracted by Magic\\n' > "$out/spec/thd/tt/cells.spice"
+echo 'Circuit: thd' > "$out/spec/thd/tt/run.log"
+printf 'thd_dbc = -67.5\\ngain = 1.997\\n' > "$out/spec/thd/tt/post.log"
+"""
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "signoff").write_text(FAKE_SIGNOFF)
+    (folder / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return tmp_path / "typical"
+
+
+def test_runs_then_reports(fake_signoff, capsys):
+    assert typical.main(["--cores", "1", str(fake_signoff), "thd"]) == 0
+    text = capsys.readouterr().out
+    assert "thd: ended after" in text and "thd: gain 1.997" in text
+    assert "typical: 1 rows met, 0 missed, 0 results missing;" in text and text.rstrip().endswith("ok")
+
+
+def test_failed_run_leaves_no_older_result(fake_signoff, capsys, monkeypatch):
+    assert typical.main([str(fake_signoff), "thd"]) == 0
+    monkeypatch.setenv("FAKE_FAIL", "1")
+    assert typical.main([str(fake_signoff), "thd"]) == 1
+    text = capsys.readouterr().out
+    assert "exit status 2" in text and f"error: thd: no result, {fake_signoff / 'thd' / 'spec' / 'values.csv'}" in text

@@ -18,6 +18,7 @@ import argparse
 import csv
 import math
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -148,8 +149,13 @@ def named(name, value):
 
 # == Report ==================================================================
 
-def report(out, benches, limits, config, seconds=None, stream=sys.stdout):
-    """Print every row of the benches with its limit and margin; returns the failures."""
+def report(out, benches, limits, config, seconds=None, stream=None, statuses=None):
+    """Print every row of the benches with its limit and margin; returns the failures.
+
+    statuses gives the exit status of each bench's signoff sim, where known:
+    a failed run whose rows all read as met is a failure of its own.
+    """
+    statuses, stream = statuses or {}, stream or sys.stdout
     failures, lines, others = [], [], []
     met = missed = stretch_met = stretch_missed = 0
     extracted = None
@@ -166,6 +172,7 @@ def report(out, benches, limits, config, seconds=None, stream=sys.stdout):
         rows = rows_of(limits, bench)
         if not rows:
             failures.append(f"{bench}: no row of {LIMITS} names a figure of this bench")
+        missed_before = missed
         for row in rows:
             found = values.get(row["name"])
             if not found:
@@ -182,6 +189,8 @@ def report(out, benches, limits, config, seconds=None, stream=sys.stdout):
             unit = f" {row['unit']}" if row.get("unit") else ""
             status = ("met" if ok else "MISSED") + " (stretch)" * stretch
             lines.append((row["name"], f"{number(value)}{unit}", limit_text(row), f"{margin:+.4g}{unit}", status))
+        if statuses.get(bench, 0) and missed == missed_before:
+            failures.append(f"{bench}: signoff sim ended with exit status {statuses[bench]}; see {out / bench}.log")
         shown = {str(row["figure"]).split(".", 1)[1] for row in rows}
         rest = [named(name, value) for name, value in figures.items() if name not in shown]
         if rest:
@@ -218,25 +227,36 @@ def report(out, benches, limits, config, seconds=None, stream=sys.stdout):
 # == Runs ====================================================================
 
 def run_benches(out, benches, cores):
-    """Run the benches at most cores at once, in the order given; print each as it ends."""
+    """Run the benches at most cores at once, in the order given; print each as it ends.
+
+    Returns the wall time and {bench: exit status}. Each bench's folder is
+    emptied first, so a run that fails early leaves no older result behind.
+    """
     out.mkdir(parents=True, exist_ok=True)
-    waiting, running = list(benches), {}
+    waiting, running, statuses = list(benches), {}, {}
     started = time.monotonic()
     while waiting or running:
         while waiting and len(running) < cores:
             bench = waiting.pop(0)
+            shutil.rmtree(out / bench, ignore_errors=True)
             log = open(out / f"{bench}.log", "w")
             command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(out / bench)]
-            running[bench] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log)
+            try:
+                running[bench] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log)
+            except OSError as error:
+                log.close()
+                statuses[bench] = 127
+                print(f"{bench}: not started ({error})", flush=True)
         time.sleep(1)
         for bench, (process, log) in list(running.items()):
             if process.poll() is None:
                 continue
             log.close()
             del running[bench]
+            statuses[bench] = process.returncode
             status = "" if process.returncode == 0 else f", exit status {process.returncode} (see {out / bench}.log)"
             print(f"{bench}: ended after {time.monotonic() - started:.0f} s{status}", flush=True)
-    return time.monotonic() - started
+    return time.monotonic() - started, statuses
 
 
 def main(arguments=None):
@@ -251,8 +271,9 @@ def main(arguments=None):
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    seconds = None if options.report else run_benches(options.out, options.benches, max(1, options.cores))
-    return 1 if report(options.out, options.benches, limits, config, seconds) else 0
+    seconds, statuses = (None, {}) if options.report else run_benches(options.out, options.benches,
+                                                                       max(1, options.cores))
+    return 1 if report(options.out, options.benches, limits, config, seconds, statuses=statuses) else 0
 
 
 if __name__ == "__main__":
