@@ -160,7 +160,7 @@ frozen_drift). The make targets below run them and the longer records, outside C
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, as the ctrl_flow bench runs it |
 | `make model-records` | the model bench at each corner, then SNDR against level and frequency and a code-density ramp, recorded in doc/model/records.md |
 | `make frozen-drift` | the drift of a frozen hold at ff_hot, without and with mismatch, and the read window it allows |
-| `make datasheet-plots` | the datasheet's figures in doc/img, from a sign-off run (RUN), the OTA's run, `make comp-mc` and doc/model |
+| `make datasheet-plots` | the datasheet's figures in doc/img, from a sign-off run (RUN), the OTA's run, `make comp-mc` and doc/model; a missing or garbled input fails it and leaves every figure as it was |
 
 ## 4. Ports
 
