@@ -133,7 +133,8 @@ sampling instant beside THD among them) and a closing line with the rows met and
 wall time. A missing or unreadable result, or a missed row, fails the target. The runs stay in
 build/typical. In one run on 8 otherwise idle cores (commit 7662f53, drawn cells extracted) the
 four benches took 699 s, set by the THD bench's 7.4 us transient. Settling and power ended after
-about 200 s and the residue after 350 s:
+about 200 s and the residue after 350 s. Two at a time on a machine shared with other runs
+(`make typical TYPICAL_CORES=2`, commit 3ff9c59) they took 1147 s and met every row:
 
 ```
 make typical
