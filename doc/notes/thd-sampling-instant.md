@@ -68,4 +68,6 @@ record at fixed delays, which shows how sharp the minimum is.
 | 1.1 | 1.99651 | 3.35 |
 | 2.0 | 1.98709 | 22.74 |
 
-The thd bench was not run at tt or ff_hot after this change.
+At tt, `make typical TYPICAL_CORES=2` on commit 3ff9c59 found the instant 0.686 ns before the
+crossing and printed a gain of 1.99707 beside THD, against 1.99727 from the residue stair of the
+same run. The thd bench was not run at ff_hot after this change.
