@@ -60,8 +60,9 @@ rtpn  tp_n    0 100meg
 .control
 * Current asleep: the last 100 ns of power-down, from the transient. The
 * references' currents are leakage of either sign, so each counts by size.
-save v(pd) v(vop) v(von) v(ph_hold) i(vdd) i(vrp) i(vrn)
+save v(pd) v(vop) v(von) v(ph_hold) v(ibias) i(vdd) i(vrp) i(vrn)
 tran 0.5n 1020n
+meas tran ibias_pin_v avg v(ibias) from=0 to=100n
 meas tran ivdd  avg i(vdd) from=0 to=100n
 meas tran irefp avg i(vrp) from=0 to=100n
 meas tran irefn avg i(vrn) from=0 to=100n

@@ -29,8 +29,9 @@ havris_ota (top, 294 x 90 um) and havris_capdac (below, 393 x 112 um), from thei
          |                         +--------|---+------------+    [bsw] test gates --> tp_p, tp_n
          +--[bsw]x3 ------> havris_comp x3 --> DO K1 K2 --> havris_decode --> reference switches
                                                                    |         --> dout[2:0]
- clk, rst_n --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
- tck tdi tcs --> havris_ctrl (kit cells) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
+ clk, rst_n, pd --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
+ rst_n, pd --> havris_bias --> rst_stage_n (stage reset, held until the bias is ready)
+ tck tdi tcs --> havris_ctrl (kit cells, clocked by the core) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
 ```
 
 The stage computes VO = 2 VIN - K VR with VR = vrefp - vrefn = 1.2 V and K in {-1.5, -0.5,
@@ -175,6 +176,7 @@ The macro havris_mdac has the following ports.
 | ibias | in | 10 uA into the pin | OTA bias |
 | clk | in | CMOS, 20 MHz | master clock; the stage converts at clk / 2 |
 | rst_n | in | CMOS | resets the phase divider and the controller |
+| pd | in | CMOS | power-down, active high, independent of rst_n |
 | vop, von | out | 0.75 +- 0.3 V | residue, read at the fall of ph_hold |
 | dout[2:0] | out | CMOS | {K1, DO, K2}, valid through the hold |
 | ph_hold | out | CMOS | hold phase; falls at least 2 ns before the residue changes |

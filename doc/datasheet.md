@@ -34,8 +34,9 @@ edge of 5/8 VR (0.375 V a side), which the OTA's gain covers, and the back end c
          |                         +--------|---+------------+    [bsw] test gates --> tp_p, tp_n
          +--[bsw]x3 ------> havris_comp x3 --> DO K1 K2 --> havris_decode --> reference switches
                                                                    |         --> dout[2:0]
- clk, rst_n --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
- tck tdi tcs --> havris_ctrl (kit cells) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
+ clk, rst_n, pd --> havris_clkgen --> ph_s ph_se ph_c ph_l ph_h ph_x --+--> ph_hold
+ rst_n, pd --> havris_bias --> rst_stage_n (stage reset, held until the bias is ready)
+ tck tdi tcs --> havris_ctrl (kit cells, clocked by the core) --> force_en fdo fk1 fk2 freeze tp_en ; tdo
 ```
 
 Per side the array holds C_S = C_1 = 200 fF and C_H = 100 fF of 100 fF MIM units. C_S and C_1
@@ -43,6 +44,18 @@ sample the input for a quarter of the conversion period, the comparators decide 
 quarter, and in the half-period hold C_1 flips to the output while C_S and C_H go to the
 references. The OTA's outputs are shorted and its switched-capacitor CMFB refreshed outside the
 hold, so every hold starts from zero.
+
+While rst_n is low the phase divider is held, the OTA parks vop on vrefp and von on vrefn, and
+the CMFB capacitors are preset to their settled charge. The bias runs at eight times its current
+in that time, so every bias line is within 10 mV of its level when rst_n rises. The residue is
+valid from the 3rd conversion after reset at every corner, and freeze acts from the 3rd hold
+after reset on, so a frozen hold is always a valid one.
+
+With pd high the stage sleeps. Every bias branch is open, the clock generator and the test
+controller's clock stop, and every switch is open (section 7.1 gives the current and the state
+of each pin). When pd falls the stage stays in reset, with the bias at eight times its current,
+for about 0.3 to 0.5 us while the bias lines arrive, and then converts. rst_n and pd are
+independent, and the freeze guard applies after a wake as after a reset.
 
 ## 2. Ports
 
@@ -56,6 +69,7 @@ The macro has the ports below. Every bench loads them as the table states.
 | ibias | in | 10 uA into the pin | only bias input |
 | clk | in | CMOS, 20 MHz | two clk periods a conversion; 0.5 ns edges through 50 Ohm in the benches |
 | rst_n | in | CMOS | resets the phase divider and the controller |
+| pd | in | CMOS | power-down, active high, independent of rst_n; tied low in every bench but the power-down bench |
 | vop, von | out | 0.75 +- 0.3 V | residue, 0.5 pF a side in every bench |
 | dout[2:0] | out | CMOS | {K1, DO, K2}, valid through the hold |
 | ph_hold | out | CMOS | hold phase; falls at least 2 ns before the residue changes |
@@ -240,6 +254,40 @@ not measured apart.
 | OTA with bias and ibias | 0.273 | tt | ota_ac, extracted OTA (CI run of commit a0c9957, signoff/havris_ota.toml) |
 | clock generator with its loads | 0.032 | tt | clkgen, schematic (doc/blocks.md) |
 | comparator bank | 0.016 | ss_cold | comp, schematic (`signoff sim` on commit 0bf1af4) |
+
+### 7.1 Power-down
+
+The power-down bench (benches/powerdown.sp) starts the core in power-down with clk running,
+averages the supply and reference currents over the last 100 ns of it, and then lets pd fall
+and converts a DC input of +3/8 VR. A second run wakes with force_en, the input's own code,
+freeze and tp_en already set, as a tester would have left the test word, with 10 pF and
+100 MOhm on each test pin. The table gives its figures from the CI run of commit PDRUN.
+
+PDTABLE
+
+The kit's device models carry no gate leakage, so the power-down current is junction and
+subthreshold leakage alone. The ibias pin keeps taking its current in power-down through its
+input diode, at the diode's voltage (ibias_pin_v in the table), and that current is not in the
+table. The test controller is not in the power-down bench, because
+its kit cells triple the cost of a time point. With its clock stopped, as the core holds it in
+power-down, it adds 0.9 nA at tt and 7.7 nA at ff_hot; with its clock running it would draw 3.1
+and 4.0 uA (ctrl_idle bench, `signoff sim signoff/havris.toml ctrl_idle` at tt and ff_hot on
+commit 1fd8fe2, its synthesised kit-cell netlist).
+
+The pins behave as follows in power-down.
+
+| pin | in power-down |
+|---|---|
+| vinp, vinn | sampling and comparator input switches open, gate load only |
+| vrefp, vrefn | reference switches open, leakage only |
+| ibias | input diode stays on; the pin sits at the diode's voltage and takes its current |
+| clk | gate load only; the core's phases and the controller's clock are stopped |
+| rst_n | resets the controller as usual |
+| vop, von | parked on vrefp and vrefn by the OTA's reset preset |
+| dout[2:0] | low: the comparators' decisions are cleared |
+| ph_hold | low |
+| tck, tdi, tcs, tdo | the test word is kept and can be shifted; its outputs act after the wake |
+| tp_p, tp_n | test gates open, the pins float on the tester's load |
 
 ## 8. Layout
 
