@@ -95,10 +95,19 @@ ron: ctrl layout
 comp-mc: ctrl layout
 	signoff sim $(CONFIG) comp --corner ss_cold --samples 300
 
+# Each block bench at the three locked corners, one run at a time, on the
+# drawn cells as extracted: ota_ac and ota_op on havris_ota, capdac_ron and
+# decode on havris_capdac (the other cells have no layout). The extracted
+# devices are renumbered, so no bench reads a device by name: ota_op takes
+# each Vdsat from a replica of the drawn finger driven by the OTA's node
+# voltages. Every run keeps its folder, build/blocks/BENCH.CORNER.
+BLOCK_BENCHES := ota_ac ota_op bsw_track bsw_stress capdac_ron decode comp clkgen
+
 blocks: ctrl layout
-	for bench in ota_ac ota_op bsw_track bsw_stress capdac_ron decode comp clkgen; do \
+	for bench in $(BLOCK_BENCHES); do \
 	    for corner in tt ss_cold ff_hot; do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
+	        $(PYTHON) tools/bench_times.py build/blocks/$$bench.$$corner/report.json; \
 	    done; \
 	done
 
@@ -109,9 +118,10 @@ frozen-drift: ctrl layout
 	signoff sim $(CONFIG) frozen_drift --corner ff_hot --out build/frozen/nominal
 	signoff sim $(CONFIG) frozen_drift --corner ff_hot --samples 6 -j 2 --out build/frozen/mismatch
 
-# Each block's shortest bench at the crossings of benches/crossings.toml. A
-# bench that fails at one crossing does not stop the others, so the whole
-# record is made before the target fails.
+# Each block's shortest bench at the crossings of benches/crossings.toml, on
+# the drawn cells as extracted (the file includes signoff/havris.toml and so
+# its layouts). A bench that fails at one crossing does not stop the others,
+# so the whole record is made before the target fails.
 CROSSINGS        := ff_hot_1v4,ss_hot_1v4,ff_cold_1v6,ss_cold_low_rc,ff_hot_high_rc
 CROSSING_BENCHES := ota_ac ota_op bsw_ron capdac_ron comp clkgen decode
 CROSSING_CORES   ?= 2
