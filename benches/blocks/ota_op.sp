@@ -58,12 +58,13 @@ rcm   cmy   cmd 1e9
 * themselves. The internal nets tail, foldp, foldn, srcp and srcn keep their
 * schematic names in the extracted netlist.
 *
-* Check: the replica currents, times the finger counts, must balance at the
-* OTA's nodes. replica_kcl_max_pct is the worst imbalance; it is near 1e-6 %
-* on the drawn OTA and several % once a finger width or count here no longer
-* matches the drawing (or with --schematic, where each device is one piece:
-* there the Vdsat is still a finger's, within about 1.3 mV of the device's).
-* Replicas draw mismatch of their own, so this bench takes no samples.
+* The replica currents, times the finger counts, must balance at the OTA's
+* nodes. replica_kcl_max_pct is the worst imbalance, about 1e-6 % on the
+* drawn OTA, and the bench fails above 0.5 %: a finger width or count here
+* that no longer matches the drawing gives several %. So does --schematic,
+* where each device is one piece whose Vdsat lies within 1.3 mV of a
+* finger's. Replicas draw mismatch of their own, so this bench takes no
+* samples.
 e_tail  c_tail  0 xdut.tail  0 1
 e_foldp c_foldp 0 xdut.foldp 0 1
 e_foldn c_foldn 0 xdut.foldn 0 1
@@ -173,6 +174,10 @@ foreach point lo mid hi
 end
 echo "hr_min_v = $&hr_min"
 echo "replica_kcl_max_pct = $&kcl_max"
+if kcl_max > 0.5
+  echo "error: the replicas do not match the simulated OTA, so their Vdsat is not its own"
+  quit 1
+end
 .endc
 
 .end
