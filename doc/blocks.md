@@ -2,49 +2,100 @@
 
 ## 1. Method
 
-Each figure below was printed by a block bench run through the sign-off tool on the schematic,
-with `signoff sim signoff/havris.toml BENCH --corner CORNER` (ota_op with `--schematic`). These
-runs are outside CI and were made once while the blocks were designed; the cells have changed
-since only where noted.
+The figures of sections 2 to 4 come from one run of `make blocks` on commit 3e6c46b, which runs
+ota_ac, ota_op, bsw_track, bsw_stress, capdac_ron, decode, comp and clkgen at tt, ss_cold and
+ff_hot with `signoff sim signoff/havris.toml BENCH --corner CORNER`, one run at a time.
+havris_ota and havris_capdac are simulated as extracted from their layouts, wiring capacitance
+included, so ota_ac and ota_op see the drawn OTA and capdac_ron and decode the drawn array. The
+other cells are schematics. The run ended without error after 18 min 38 s of wall time and
+15.9 min of CPU time, on 8 cores shared with other simulations (a one-minute load average of
+about 6.7, this run included). These runs are outside CI. The mismatch runs of the comparator and the on-resistances of bsw_ron are
+separate runs, named where they are given.
+
+The wall time of each run, one ngspice thread, is given in the table below in seconds.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota_ac | 3 | 3 | 3 |
+| ota_op | 2 | 3 | 2 |
+| bsw_track | 6 | 7 | 6 |
+| bsw_stress | 12 | 11 | 12 |
+| capdac_ron | 24 | 25 | 27 |
+| decode | 84 | 82 | 68 |
+| comp | 113 | 130 | 111 |
+| clkgen | 95 | 97 | 82 |
+
+The extracted netlist renumbers the devices and splits them into fingers, so no bench reads a
+device by its schematic name. ota_op takes each device's Vdsat from a replica of one drawn finger
+whose terminals follow the OTA's nodes through unity-gain controlled sources, and its Vds from
+the nodes. The replica currents, times the finger counts, balance at every node of the OTA within
+2e-6 % at tt and ss_cold and 1e-4 % at ff_hot, so the replicas carry the drawn devices' currents.
+The bench fails above 0.5 %. Run with `--schematic`, where each device is one piece, it stops on
+that check (5.5 % at ss_cold). Commit 306fd04 added the check, and ota_op on it repeats the
+figures below exactly.
 
 ## 2. OTA and bias (ota_ac, ota_op)
 
-The table gives the open-loop figures of havris_ota with havris_bias.
+The table gives the open-loop figures of the drawn havris_ota with the schematic havris_bias. The
+headroom is the least Vds - Vdsat of any OTA device with the outputs at 0.75 +- 0.375 V, and the
+device that has it.
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
-| A0 at mid swing (dB) | 72.7 | 70.5 | 72.6 | |
-| A0, each output at 0.75 +- 0.3 V (dB) | 70.3 | 67.1 | 70.1 | >= 66 |
-| GBW into 0.75 pF (MHz) | 120.1 | 121.1 | 113.9 | >= 110 |
-| CM loop phase margin (deg) | 82.6 | 79.6 | 84.5 | >= 50 |
-| power, OTA, bias and ibias (mW) | 0.274 | 0.245 | 0.302 | <= 0.40 |
-| least Vds - Vdsat over the swing (V) | 0.085 | 0.052 | 0.059 | >= 0.050 |
+| A0 at mid swing (dB) | 72.7 | 70.7 | 72.6 | |
+| A0, each output at 0.75 +- 0.3 V (dB) | 70.3 | 67.3 | 70.1 | >= 66 |
+| GBW into 0.75 pF (MHz) | 110.6 | 111.8 | 104.9, not met | >= 110 |
+| CM loop phase margin (deg) | 81.7 | 79.7 | 83.0 | >= 50 |
+| power, OTA, bias and ibias (mW) | 0.273 | 0.243 | 0.301 | <= 0.40 |
+| least Vds - Vdsat over the swing (V) | 0.086 (m3, m4) | 0.0499 (m5, m6), not met | 0.060 (m7, m8) | >= 0.050 |
 
-These runs had the CMFB switches at w = 1. They are w = 2 now, which the stability bench (in CI)
-covers. The headroom table at ss_cold is in `doc/notes/ota-headroom.md`.
+On the schematic, with the CMFB switches at w = 1 (w = 2 now), the same benches gave 120.1,
+121.1 and 113.9 MHz of GBW and 0.085, 0.052 and 0.059 V of headroom. Each drawn output carries
+about 105 fF of wiring (section 5), which takes the GBW below its budget at ff_hot.
+
+The headroom at ss_cold is that of the P cascode on the high output (m5 with outp at 1.125 V, m6
+mirrored), 0.07 mV short of its budget. The drawn devices lose about 1.2 mV of it by their
+geometry alone: at the same voltages six 20 um fingers of the cascode carry 3.8 % more current
+than one 120 um device and need 1.2 mV more Vdsat, and ten 23 um fingers of the P source 3.4 %
+more and 1.1 mV. The other 0.6 mV comes from the drawn operating point, since the ota_op bench
+of commit 460d900, run with `--schematic` on the same cells, gives 0.0518 V. This miss has not
+been mended. The headroom table at ss_cold in `doc/notes/ota-headroom.md` is that of the
+schematic.
 
 ## 3. Switches (bsw_ron, bsw_track, bsw_stress, capdac_ron)
 
 The switch widths in use are w = 10 (sampling), w = 4 (flip, output short, comparator inputs)
-and w = 2 (CMFB, test gates). On-resistances are in `doc/notes/bsw-ron.md`.
+and w = 2 (CMFB, test gates). On-resistances are in `doc/notes/bsw-ron.md`. The reference switch
+time constant is that of the drawn array; the bootstrapped switches of bsw_track and bsw_stress
+are schematics.
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
-| sampling switch tracking THD, 2.4 Vpp at 2 MHz into 200 fF (dBc) | -131.8 | -131.7 | -135.2 | <= -72 |
-| worst reference switch Ron x C (ns) | 0.214 | 0.298 | 0.156 | <= 0.5 |
-| main switch Vgb while off, full-scale input (V) | 1.48 | 1.52 | 1.62 | <= 1.8 |
+| sampling switch tracking THD, 2.4 Vpp at 2 MHz into 200 fF (dBc) | -130.4 | -129.3 | -133.5 | <= -72 |
+| worst reference switch Ron x C (ns) | 0.374 | 0.445 | 0.363 | <= 0.5 |
+| main switch Vgb while off, full-scale input (V) | 1.737 | 1.457 | 1.720 | <= 1.8 |
 | main switch Vgb while off, input at the absolute maximum 1.42 V (V) | 1.768 | 1.481 | 1.733 | <= 1.8 |
 | decode errors over all codes and force states | 0 | 0 | 0 | 0 |
+| C_H switch overlap (ns) | 0 | 0 | 0 | 0 |
+
+The schematic array gave 0.214, 0.298 and 0.156 ns, and section 5 explains the rise. The first
+runs of the benches gave -131.8, -131.7 and -135.2 dBc of tracking THD and 1.48, 1.52 and 1.62 V
+of full-scale Vgb. havris_bsw and the two decks have not changed since, apart from the over-range
+level, and the cause of the difference was not traced. The integration method alone does not
+explain it: a copy of bsw_stress and bsw_track with `.options method=trap trtol=1` added gives
+1.693 V of full-scale Vgb and -130.4 dBc at tt on commit 306fd04. The same copy reads 1.701 V
+for the 1.42 V case, against 1.768 V with gear, so the peak Vgb depends on the integration by
+about 70 mV. `make ron` on commit 306fd04 gives 124, 302 and 619 Ohm for the w = 10, 4 and 2
+switches at 1.2 V and ss_cold, against 126, 304 and 617 Ohm in the note, and the reference
+switches as in the note.
 
 The tracking bench holds the switch on, so it leaves out charge injection and the sampling
 instant. An earlier over-range case at 1.45 V read 1.815 V at tt and 1.818 V at ss_cold, over
 the limit, so the absolute maximum input is rated at 1.42 V a pin (0.07 V above full scale). The
-bench's over-range case now sweeps 0.1 to 1.42 V; the 1.42 V row comes from `signoff sim
-signoff/havris.toml bsw_stress --corner tt,ss_cold,ff_hot` on the deck and schematic of havris_bsw
-committed in 0bf1af4, at the
-smallest width (w = 2, the highest boost ratio). Every other oxide pair of the cell stays below
-1.72 V there (Vgs 1.67 V, Vgd 1.71 V). At ss_cold the figure fell from 1.818 V to 1.481 V for
-30 mV less input, so it is steep near the rating, which keeps 32 mV of margin at tt.
+bench's over-range case sweeps 0.1 to 1.42 V at the smallest width (w = 2, the highest boost
+ratio). Every other oxide pair of the cell stays below 1.72 V there (Vgs 1.67 V, Vgd 1.71 V at
+ss_cold). At ss_cold the figure fell from 1.818 V to 1.481 V for 30 mV less input, so it is
+steep near the rating, which keeps 32 mV of margin at tt.
 
 ## 4. Comparator and clock generator (comp, clkgen)
 
@@ -53,13 +104,15 @@ The comparator bench gives each comparator its own input switches, as the core n
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | thresholds 0, +VR/2, -VR/2 from ideal (mV) | 0.25, 0.25, -0.25 | 0.25, -0.25, 0.25 | -0.25, 1.75, -1.75 |
-| decision time from the strobe (ns) | 0.85 | 1.36 | 0.60 |
-| least non-overlap gap (ns) | 0.680 | 0.932 | 0.495 |
-| largest non-overlap gap (ns) | 0.916 | 1.419 | 0.664 |
+| decision time from the strobe (ns) | 0.85 | 1.35 | 0.60 |
+| least non-overlap gap (ns) | 0.678 | 0.933 | 0.490 |
+| largest non-overlap gap (ns) | 0.906 | 1.419 | 0.646 |
 | ph_hold lead on the end of hold (ns) | 5.09 | 8.32 | 3.64 |
 | clock generator power with its loads (mW) | 0.032 | 0.027 | 0.038 |
 
-At ff, 1.6 V, -20 C (`--at temp=-20`) the ph_hold lead is 2.94 ns and the least gap 0.499 ns.
+The earlier runs gave 1.36 ns of decision time at ss_cold, gaps of 0.680, 0.932 and 0.495 ns
+and 0.916, 1.419 and 0.664 ns, and the same thresholds, leads and power. In an earlier run at ff,
+1.6 V, -20 C (`--at temp=-20`) the ph_hold lead was 2.94 ns and the least gap 0.499 ns.
 A 40-sample mismatch run of the comparator bench at ss_cold (`--samples 40`) gave threshold
 sigmas of 4.8, 6.7 and 4.6 mV with means within 1 mV.
 
