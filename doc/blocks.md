@@ -9,8 +9,8 @@ havris_ota and havris_capdac are simulated as extracted from their layouts, wiri
 included, so ota_ac and ota_op see the drawn OTA and capdac_ron and decode the drawn array. The
 other cells are schematics. The run ended without error after 18 min 38 s of wall time and
 15.9 min of CPU time, on 8 cores shared with other simulations (a one-minute load average of
-about 6.7, this run included). These runs are outside CI. The mismatch runs of the comparator and the on-resistances of bsw_ron are
-separate runs, named where they are given.
+about 6.7, this run included). These runs are outside CI. The mismatch runs of the comparator
+and the on-resistances of bsw_ron are separate runs, named where they are given.
 
 The wall time of each run, one ngspice thread, is given in the table below in seconds.
 
