@@ -128,7 +128,9 @@ make typical
 
 The tests: the controller netlist is built from source, the measurement tests run under pytest,
 every configuration in signoff/ is signed off, and the pending list is printed. This is what CI
-runs (`.ci/run`, which also installs what it needs).
+runs (`.ci/run`, which also installs what it needs). In the CI run of commit cd73fea it took
+42 min of wall time on 8 otherwise idle cores and 4.48 core-hours of CPU (signoff/pending,
+ci_budget).
 
 ```
 make check
@@ -136,19 +138,35 @@ make check
 
 Block benches outside CI run with `signoff sim signoff/havris.toml BENCH --corner CORNER`
 (ota_ac, ota_op, bsw_ron, bsw_track, bsw_stress, capdac_ron, decode, comp, clkgen, settled,
-frozen_drift). The make targets below run them and the longer records, outside CI.
+frozen_drift), on the extracted havris_ota and havris_capdac like every row. No bench reads a
+device by its schematic name, since the extraction renumbers them; ota_op takes each Vdsat from
+replicas of the drawn fingers that follow the OTA's nodes (doc/blocks.md section 1). The make
+targets below run them and the longer records, outside CI. The table gives each target's wall
+time on 8 cores, with its source below.
 
-| target | what it runs |
-|---|---|
-| `make blocks` | every block bench at tt, ss_cold and ff_hot |
-| `make crossings` | each block's shortest bench at the five crossings of benches/crossings.toml, recorded in doc/crossings.md |
-| `make comp-mc` | the comparator bench, 300 mismatch samples at ss_cold, recorded in doc/blocks.md |
-| `make layout` | draws havris_ota and havris_capdac into build/gds (every target that simulates runs it first) |
-| `make layout-png` | the pictures of the drawn cells in doc/img, with their sizes |
-| `make ctrl-flow` | the controller through the stock OpenROAD flow, as the ctrl_flow bench runs it |
-| `make model-records` | the model bench at each corner, then SNDR against level and frequency and a code-density ramp, recorded in doc/model/records.md |
-| `make frozen-drift` | the drift of a frozen hold at ff_hot, without and with mismatch, and the read window it allows |
-| `make datasheet-plots` | the datasheet's figures in doc/img, from a sign-off run (RUN), the OTA's run, `make comp-mc` and doc/model |
+| target | what it runs | time on 8 cores |
+|---|---|---|
+| `make blocks` | ota_ac, ota_op, bsw_track, bsw_stress, capdac_ron, decode, comp and clkgen at tt, ss_cold and ff_hot, one run at a time, recorded in doc/blocks.md | 18 min 38 s, measured, shared |
+| `make crossings` | each block's shortest bench at the five crossings of benches/crossings.toml, two runs at a time (CROSSING_CORES), recorded in doc/crossings.md | 15 min 19 s, measured, shared |
+| `make ron` | bsw_ron at ss_cold, the on-resistance of every switch type | 6 s, measured, shared |
+| `make comp-mc` | the comparator bench, 300 mismatch samples at ss_cold, on every core, recorded in doc/blocks.md | not measured (2.1 h on three cores) |
+| `make layout` | draws havris_ota and havris_capdac into build/gds (every target that simulates runs it first) | 2 s, measured, shared |
+| `make layout-png` | the pictures of the drawn cells in doc/img, with their sizes | 3 s with the layout, measured, shared |
+| `make ctrl-flow` | the controller through the stock OpenROAD flow on two cores, as the ctrl_flow bench runs it | 3 min 15 s, measured, shared |
+| `make model-records` | the model bench at each corner, then SNDR against level and frequency and a code-density ramp, recorded in doc/model/records.md | not measured |
+| `make frozen-drift` | the drift of a frozen hold at ff_hot, without and with mismatch, and the read window it allows, on at most two cores | about 40 min (recorded) |
+| `make datasheet-plots` | the datasheet's figures in doc/img, from a sign-off run (RUN), the OTA's run, `make comp-mc` and doc/model | not measured |
+
+The measured times come from single runs of commit 3e6c46b (blocks) and 306fd04 (the others) on
+8 cores shared with other simulations, whose one-minute load average stood at 3 to 9 with these
+runs included, so an idle machine can be faster. blocks took 15.9 min of CPU and crossings 23.0
+min. Every one of them ended without error. The others were not run for this table. comp-mc took
+2.1 hours on three cores for the cells of commit b5d2489 (21,650 s of CPU, doc/blocks.md section
+4), which would be about 45 min on 8 idle cores if it divided evenly. The three model bench runs
+of model-records, which it makes one after another, took 895 s of CPU in the CI run of commit
+cd73fea (signoff/pending, ci_budget), and the records that follow were not timed. The 40 min of
+frozen-drift is the Makefile's note, committed in 0bf1af4 with the run that section 4 cites, and
+more cores do not shorten it. datasheet-plots has no recorded time.
 
 ## 4. Ports
 
