@@ -247,3 +247,101 @@ the datasheet, from block benches run on the extracted core and the schematic sw
        unchanged.
      - ``bsw_stress`` bench (schematic, commit 0bf1af4), over-range case 0.1 to 1.42 V at w = 2: Vgb while off 1.768, 1.481
        and 1.733 V at tt, ss_cold and ff_hot, every other oxide pair at or below 1.72 V.
+
+4. Findings in the review of the drawn stage
+============================================
+
+After every row was met with the OTA and the array drawn, the stage was run and read in clones:
+the README's targets as a new user would, both drawn blocks' sign-off with a parasitic reading
+of their extracted netlists, the startup bench with the bias and CMFB nodes saved, and the THD
+bench with the sampling nodes saved. The findings are numbered X1 to X9. Figures in the last
+column come from the CI run of commit CIRUN unless another run is named. X3, X4 and X5 are
+covered by the drawing and frozen-hold work that follows, and stand in ``signoff/pending``
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - At the release of rst_n vbn was at 0.104 V of its 0.63 to 0.66 V and vbcn at 0.178 V;
+       the 2.5 uA bias branches charge about 1 pF of OTA gates each, the CM loop wound up, and
+       the residue was valid only from the 5th conversion at tt and the 9th at ss_cold.
+     - Each bias branch gets seven switched copies while the stage is in reset, so the lines
+       arrive eight times faster and keep their level when the copies drop out; no static
+       power is added. Every bench warms up for three conversions, and mc judges its residues
+       from the 7th (``doc/notes/bias-start-and-power-down.md``).
+     - Row ``bias_ready`` of the startup bench: X1FIG. The startup bench finds the residue
+       valid from X1CONV.
+   * - X2
+     - high
+     - The top level joined the cells with no wire load, so the summing-node routes, the
+       outputs, the phase, decode and bias lines carried nothing in every row.
+     - top/havris_core.spice puts an estimated load on each of the top level's own nets, equal
+       on both nets of a pair, and a 0.02 fF coupling from each reference switch drive to the
+       summing track of its side, until the core is drawn and extracted whole.
+     - Residue bench at tt with and without the loads (``signoff sim`` on commit abc9a99):
+       gain 1.99724 both, function 0.321 LSB without and 0.392 LSB with them. Every row of the
+       CI run includes them.
+   * - X3
+     - high
+     - The drawn array is not mirrored: the N switches sit 28 um from the array against 4 um
+       for P, and the C_S to C_1 ratio errs by -0.040 % (P) and -0.077 % (N).
+     - *Open.* The array is redrawn mirrored and cross-coupled with shielded summing tracks,
+       with a wiring symmetry row of its own, in the drawing work that follows.
+     - ``signoff/pending``, review_x3.
+   * - X4
+     - medium
+     - The OTA's pair has poly dummies, AABB sources, sinks 64 um apart, no guard ring and one
+       vss for the tail and the switch drivers.
+     - *Open.* Redrawn with diffusion dummies, ABBA sources and sinks side by side, rings and a
+       quiet vss in the drawing work that follows.
+     - ``signoff/pending``, review_x4.
+   * - X5
+     - medium
+     - A frozen hold's read window is 0.23 ms at ff_hot with mismatch, and R10 was closed by
+       easing the datasheet to 0.2 ms.
+     - *Open.* The boosted gates of the switches that stay on are to be refreshed from clk, with
+       the drift judged alone against 1.5 mV over 1 ms.
+     - ``signoff/pending``, review_x5; the datasheet states the measured 0.2 ms.
+   * - X6
+     - medium
+     - The THD post read VIN at the ph_seb crossing, about 0.97 ns after the charge is frozen,
+       so the gain beside THD read 1.9926 at ss_cold against 1.9971 from the stair.
+     - The post finds the sampling instant from the waveforms, as the delay at which VO fits
+       VIN best (``doc/notes/thd-sampling-instant.md``).
+     - ``tests/test_post.py``: known delays of 0.4, 0.97 and 2.5 ns are found within 2 ps. The
+       thd and residue benches: X6FIG.
+   * - X7
+     - medium
+     - ``make test`` failed on a clean clone (no pytest), ``make blocks`` stopped at ota_op on
+       the extracted OTA, and ``make datasheet-plots`` deleted committed figures when an input
+       was missing.
+     - make installs the Python packages from requirements.txt before every target that
+       imports them; ota_op reads each Vdsat from replicas of the drawn fingers; the plots
+       check every input first and replace a figure only once all are drawn.
+     - ``make test`` from a fresh clone with an empty HOME and no numpy, pytest or matplotlib
+       (commit 14786cc); ``make blocks`` and ``make crossings`` ran to the end on the drawn
+       cells (commits 3e6c46b and 306fd04, README section 3); ``tests/test_datasheet_plots.py``.
+   * - X8
+     - low
+     - The model's sampled noise was one switch into 200 fF (124 uV at tt), while bottom-plate
+       sampling freezes kT over the whole summing node, about 760 fF (about 186 uV).
+     - The estimate is kT of each side's whole summing node (C_1 / beta, from the extracted
+       array) over C_S + C_1, labelled an estimate.
+     - ``tests/test_model.py``: 186.696 uV for 760 fF at 300 K. Model runs at the three corners
+       (datasheet section 9): 186, 157 and 222 uV at tt, ss_cold and ff_hot.
+   * - X9
+     - low
+     - The model drew no capacitor mismatch, while the kit gives each 7 x 7 um unit about
+       0.067 %.
+     - A seeded Monte Carlo of the model draws each MIM unit and each comparator offset
+       (``make model-mc``, outside CI).
+     - ``doc/model/mc_ss_cold.md``: 1000 draws at ss_cold, SNDR median 60.23 dB, spread 0.35 dB,
+       worst 58.23 dB; largest step error median 0.62 LSB, worst 1.36 LSB.
