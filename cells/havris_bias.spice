@@ -63,8 +63,8 @@ xb11  ncx    vbcn     vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=2    ad=
 * gates eight times faster. The copies keep the branch densities, so each
 * line sits at its own level when they drop out at the release. Each copy
 * is switched where its drop does not move the mirrored current: at the
-* drain of a sink, between a PMOS source and its cascode, or under an NMOS
-* diode stack.
+* drain of a sink or of a PMOS diode, between a PMOS source and its cascode,
+* or under an NMOS diode stack.
 xb2f  vbp_f  ibias    vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=7
 xs2f  vbp    boost    vbp_f  vss  sky130_fd_pr__nfet_01v8     w=14    l=0.15 ad=4.06   as=4.06   pd=28.58  ps=28.58
 xb3f  pbx_f  vbp      vdd    vdd  sky130_fd_pr__pfet_01v8     w=7.6   l=1    ad=2.204  as=2.204  pd=15.78  ps=15.78  m=7
@@ -104,9 +104,11 @@ xpd2  vbcn   off      vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=
 * Wake delay
 * ============================================================================
 * After power-down the stage stays in reset, with the copies on, until a
-* 0.5 pF capacitor precharged in power-down has been discharged by a 1.25 uA
-* mirror of ibias to the inverter threshold: about 0.3 us, enough for the
-* lines to arrive from the rails.
+* 20 x 20 um MIM (about 0.8 pF) precharged in power-down has been discharged
+* by a 2.5 uA mirror of ibias to the inverter threshold: 0.29 to 0.47 us
+* over the corners, while the lines take up to 0.28 us to arrive from the
+* rails. A 1 um mirror spread twice as far, its current moving with the
+* corner.
 xwp   wake   on       vdd    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xwe   wake   on       wake_s vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xwm   wake_s ibias    vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
