@@ -224,12 +224,13 @@ samples at ss_cold (`make comp-mc`, schematic), gives the thresholds below.
 | -VR/2 | +0.06 | 5.57 | -16.25, +20.25 | mean within +-5, sigma <= 7 |
 
 The blocks were also run at five crossings of supply, temperature, process and passives that the
-locked corners do not pair (`make crossings`, schematic, doc/crossings.md). Two budgets of the
-plan are missed there and stand in `signoff/pending`. At 1.4 V and 85 C the OTA gives 59.4 dB
-(ff) and 60.5 dB (ss) of gain over +-0.3 V a side against 66 dB, while residue gain and function
-are still met (1.9969 and 1.9959, 0.21 and 0.31 LSB). The +-VR/2 thresholds sit 6.25 mV and
-5.25 mV from ideal at two crossings against the 5 mV mean budget, far inside the 30 mV of the
-Monte Carlo row.
+locked corners do not pair (`make crossings` on commit 306fd04, drawn OTA and array,
+doc/crossings.md). The budgets of the plan missed there stand in `signoff/pending`. At 1.4 V and
+85 C the OTA gives 59.1 dB (ff) and 60.2 dB (ss) of gain over +-0.3 V a side against 66 dB and
+101.3 and 98.7 MHz of GBW against 110 MHz. On the schematic, residue gain and function were met
+at those crossings (1.9969 and 1.9959, 0.21 and 0.31 LSB). The +-VR/2 thresholds sit 6.25 mV
+and 5.25 mV from ideal at two crossings against the 5 mV mean budget, far inside the 30 mV of
+the Monte Carlo row.
 
 ## 7. Power
 
