@@ -58,15 +58,17 @@ rtpn  tp_n    0 100meg
 vpar1 par_vdd 0 {vdd}
 
 .control
-* Ten conversions after reset
+* 16 conversions after reset. The residue needs 10, but vbcn recovers from
+* the first holds' common-mode swing for about 1.5 us at ss_cold, and the
+* settled level of the bias lines is read over the last conversion.
 save v(vdd) v(rst_n) v(vinp) v(vinn) v(vop) v(von) v(ph_hold)
 save v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.vbcp) v(xdut.xcore.vbcn)
-tran 0.5n 2000n
+tran 0.5n 2600n
 
 * Bias at the release of rst_n against its level over the last conversion
 let half = @vpar1[dc]/2
 meas tran release when v(rst_n)=$&half rise=1
-let tend = 2000n
+let tend = 2600n
 let tfrom = tend - 100n
 meas tran vbp_release find v(xdut.xcore.vbp) at=$&release
 meas tran vbn_release find v(xdut.xcore.vbn) at=$&release

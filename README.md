@@ -46,71 +46,74 @@ The table below gives each row of the specification with its figure at each corn
 open stand in `signoff/pending` with their reason. The datasheet (doc/datasheet.md) gives every
 row with its margin and source, the ratings, the tester's sequence and the model.
 
-The figures come from the CI run of commit cd73fea (`bash .ci/run` in a clean clone with an empty
-HOME, 42 min on 8 cores), which gave SIGNOFF PASS for all three configurations with every planted
-fault caught. It ran `signoff run signoff/havris.toml` on Magic's extracted
-netlists of havris_ota and havris_capdac (wiring capacitance included) and the schematics of
-the other cells: the core of top/havris_core.spice, or the macro with the controller for startup
-(its synthesised kit cells as transistors) and testmode (its synthesised netlist under Icarus,
-through kit buffer cells). signoff's own table calls such a run "met on the schematic", since
-not every cell is drawn. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, -20 C, high R
-and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
+The figures come from the CI run of commit d819fb2 (`bash .ci/run` in a clean clone with an empty
+HOME and a copy of the shared folder beside it, 54 min on 8 cores), which gave SIGNOFF PASS for
+all three configurations with every planted fault caught. It ran `signoff run
+signoff/havris.toml` on Magic's extracted netlists of havris_ota and havris_capdac (wiring
+capacitance included) and the schematics of the other cells with their estimated wire loads,
+and those of the top level (top/havris_core.spice). Startup runs the macro with the controller's
+synthesised kit cells as transistors, and testmode the macro with its synthesised netlist under
+Icarus through kit buffer cells. signoff's own table calls such a run "met on the schematic",
+since not every cell is drawn. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, -20 C,
+high R and C) and ff_hot (ff, 1.6 V, 85 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| residue_gain (V/V) | 1.992 to 2.008 | 1.9973 | 1.9971 | 1.9970 | met |
-| settling (mV) | <= 1.0 | 0.075 | 0.045 | 0.168 | met |
-| thd (dBc) | <= -62 | -67.5 | -70.2 | -69.0 | met |
-| function_tt (LSB) | <= 2.0 | 0.32 | | | met |
-| function (LSB) | <= 2.0 | 0.32 | 0.31 | 0.37 | met |
+| residue_gain (V/V) | 1.992 to 2.008 | 1.99724 | 1.99706 | 1.99697 | met |
+| settling (mV) | <= 1.0 | 0.057 | 0.048 | 0.183 | met |
+| thd (dBc) | <= -62 | -68.0 | -68.9 | -68.2 | met |
+| function_tt (LSB) | <= 2.0 | 0.39 | | | met |
+| function (LSB) | <= 2.0 | 0.39 | 0.37 | 0.46 | met |
 | mc_yield, 40 samples | >= 0.975 | | 1.0 (40 of 40) | | met |
-| testmode (%) | <= 0.5 | 0.254 | 0.251 | 0.321 | met |
-| power (mW) | <= 1.0 | 0.366 | | | met |
-| power_stretch (mW) | <= 0.6 | 0.366 | | | met (stretch) |
-| hold_loop_stability (deg) | >= 60 | 77.3 | 76.7 | 77.8 | met |
-| cm_loop_stability (deg) | >= 45 | 73.0 | 68.0 | 75.7 | met |
-| startup (us) | <= 2.0 | 0.61 | 1.01 | 0.51 | met |
-| model_sndr (dB), model | >= 54 at ss_cold | 60.34 | 60.39 | 60.04 | met |
-| model_sndr_stretch (dB), model | >= 57.5 | 60.34 | 60.39 | 60.04 | met (stretch) |
-| model_gain_agreement (pp), model | <= 0.1 | 0.016 | 0.016 | 0.024 | met |
+| testmode (%) | <= 0.5 | 0.257 | 0.260 | 0.329 | met |
+| power (mW) | <= 1.0 | 0.372 | | | met |
+| power_stretch (mW) | <= 0.6 | 0.372 | | | met (stretch) |
+| hold_loop_stability (deg) | >= 60 | 77.2 | 76.7 | 77.8 | met |
+| cm_loop_stability (deg) | >= 45 | 76.7 | 72.2 | 79.5 | met |
+| startup (us) | <= 2.0 | 0.31 | 0.41 | 0.31 | met |
+| model_sndr (dB), model | >= 54 at ss_cold | 60.19 | 60.32 | 59.78 | met |
+| model_sndr_stretch (dB), model | >= 57.5 | 60.19 | 60.32 | 59.78 | met (stretch) |
+| model_gain_agreement (pp), model | <= 0.1 | 0.014 | 0.018 | 0.023 | met |
 | ctrl_bench, failed checks | 0 | 0 | | | met |
 | ctrl_reset, unknown outputs | 0 | 0 | | | met |
 | ctrl_routing, violations | 0 | 0 | | | met |
 | ctrl_slack_slow (ns) | >= 0 | 0.996 | | | met |
 | ctrl_slack_fast (ns) | >= 0 | 0.248 | | | met |
 
-The model rows come from the same run's model bench, which simulates the model's blocks and a
-17-conversion run of the core on the same extracted netlists, and the controller rows from its
+The model rows come from the same run's model bench, which simulates the model's blocks and an
+11-conversion run of the core on the same extracted netlists, and the controller rows from its
 ctrl_bench, ctrl_reset and ctrl_flow benches. Section 9 of the datasheet gives the model's
 parameters, its noise estimate and its long records.
 
+The same run judged the rows of the project's own, for the bias start and the power-down mode
+(section 4 and the datasheet, section 7.1).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| bias_ready (mV) | <= 10 | 4.8 | 8.9 | 7.6 | met |
+| pd_current_tt (uA) | <= 1 | 0.011 | | | met |
+| pd_current (uA) | <= 5 | 0.011 | 0.0005 | 2.36 | met |
+| wake (us) | <= 1 | 0.46 | 0.61 | 0.41 | met |
+| wake_freeze (mV) | <= 1 | 0.15 | 0.15 | 0.33 | met |
+
 In the mc run every decision 30 mV either side of each threshold was right in all 40 samples at
-ss_cold, and the residue stayed within 0.613 V of zero at full scale and 40 mV either side of each
-threshold. The comparator's own Monte Carlo (300 samples at ss_cold, `make comp-mc`) gives
-threshold sigmas of 5.16, 5.95 and 5.57 mV and means within 0.5 mV (doc/blocks.md). The stability
-rows take the worst of seven cases: mid-scale, both swing ends, both redundancy edges, a frozen
-hold with the test pins on, and the refresh phase, which sets the CM row. The startup bench drives
-a full-scale input of alternating sign, and its residue is valid from the 5th conversion after
-reset at tt, the 9th at ss_cold and the 4th at ff_hot, so every bench warms up for 9
-conversions (doc/notes/startup-extracted.md). The testmode bench follows the tester's sequence of
-section 4. The gain printed beside THD, read at the sampling instant of a 2 MHz input, is 1.9926
-at ss_cold against 1.9971 from the residue stair, a difference not explained yet.
+ss_cold. The stability rows take the worst of seven cases: mid-scale, both swing ends, both
+redundancy edges, a frozen hold with the test pins on, and the refresh phase, which sets the CM
+row. The startup bench drives a full-scale input of alternating sign from a supply ramp, and its
+residue is valid from the 2nd conversion after reset at tt and ff_hot and the 3rd at ss_cold, so
+every bench warms up for three conversions (doc/notes/bias-start-and-power-down.md). The
+testmode bench follows the tester's sequence of section 4. The gain printed beside THD, read at
+the sampling instant that the THD post finds in the waveforms, is 1.99705, 1.99685 and 1.99674 at
+tt, ss_cold and ff_hot, within 0.00023 of the stair's (doc/notes/thd-sampling-instant.md).
 
-Against the schematic (CI run of commit d222bbf) the drawn wiring moved residue_gain from 1.9978
-to 1.9973 at tt, function from 0.14 to 0.32 LSB, THD from -69.7 to -67.5 dBc at tt, testmode from
-0.162 to 0.254 % at tt and power from 0.336 to 0.366 mW.
+The sign-off took 5.94 core-hours of CPU (21380 s for signoff/havris.toml with every child) and
+54 min of wall time on 8 cores. That is over the 3.3 core-hour and 30 min aims, and stands in
+`signoff/pending` (ci_budget) with each bench's time. The benches simulate less than in the CI
+run of commit cd73fea (114 against 126 us of transients over the corners and samples), but they
+took more CPU time (the ci_budget row gives the figures).
 
-The sign-off took 4.48 core-hours of CPU (16137 s, signoff and every child, over the three
-configurations) and 42 min of wall time on 8 idle cores. That is over the 3.6 core-hour and 30
-min aims, and stands in `signoff/pending` (ci_budget) with each bench's time.
-
-The blocks were measured by their own benches (`signoff sim`, outside CI). On the schematic the
-OTA has 67.1 dB of gain with each output at 0.75 +- 0.3 V and 121 MHz of GBW into 0.75 pF at
-ss_cold; drawn, 67.3 dB and 111.8 MHz (doc/blocks.md section 5). The flip switch has 304 Ohm at
-1.2 V and ss_cold, and the sampling switch tracks a 2.4 Vpp 2 MHz sine at -131.7 dBc THD at
-ss_cold. ph_hold falls at least 2.94 ns before the hold ends (ff, 1.6 V, -20 C). These figures,
-with the benches that made them, are in doc/blocks.md, and the blocks at the crossings of the
-supply, temperature, process and passive ranges (on the schematic) are in doc/crossings.md.
+doc/blocks.md gives the block benches' figures and doc/crossings.md the blocks at the crossings
+of the supply, temperature, process and passive ranges, each from its named run outside CI.
 
 ## 3. Use
 
@@ -203,6 +206,15 @@ The macro havris_mdac has the following ports.
 | tdo | out | CMOS | read-back of the shift register |
 | tp_p, tp_n | out | analog | residue through bootstrapped test gates |
 
+While rst_n is low the bias runs at eight times its current, so it is ready when rst_n rises, and
+the residue is valid from the 3rd conversion after reset. With pd high the stage sleeps: every
+bias branch is open, the phases and the controller's clock stop, every switch is open, vop and
+von are parked on vrefp and vrefn, dout is low, and the ibias pin keeps taking its current at
+its diode's voltage. When pd falls the stage stays in reset for 0.3 to 0.5 us while the bias
+arrives, and its residue is valid within 0.61 us at every corner. After a reset or a wake,
+freeze acts only from the 3rd hold on, so a test word left with freeze set never freezes a hold
+that is not valid yet. The datasheet, section 7.1, gives the figures and the state of each pin.
+
 The test word is six bits, shifted first bit first.
 
 | bit | name | function |
@@ -264,10 +276,10 @@ stay schematic with estimated wire loads. doc/blocks.md section 5 gives the draw
 | havris_bsw2, havris_bsw4, havris_bsw10 | fixed-size copies of havris_bsw written by tools/bsw_cells.py, drawn inside the two cells below |
 | havris_capdac | C_S, C_1, C_H of both sides, sampling and flip switches, reference switches, top-plate reset; drawn |
 | havris_ota | folded-cascode OTA, nfet_01v8_lvt input pair, SC CMFB with its reset preset, output short; drawn |
-| havris_bias | bias from the ibias pin |
-| havris_comp | switched-capacitor dynamic-latch comparator, threshold set by wiring |
+| havris_bias | bias from the ibias pin, its fast start in reset, power-down and the wake delay |
+| havris_comp | switched-capacitor dynamic-latch comparator, threshold set by wiring, decision cleared in reset |
 | havris_decode | s1 and s2 from the decisions or the forced code, reference switch drivers, dout |
-| havris_clkgen | divide-by-2, non-overlapping phases, ph_hold, freeze; no hold before the first sample after reset |
+| havris_clkgen | divide-by-2, non-overlapping phases, ph_hold, freeze with its guard, the controller's clock and the test gate enable, stopped in power-down; no hold before the first sample after reset |
 | havris_ctrl | rtl/havris_ctrl.sv, synthesised by `make ctrl` to build/ctrl/havris_ctrl.spice (kit cells) and build/ctrl/havris_ctrl.vvp (Icarus); its testbench and reset test (rtl/tb/) run under Icarus by tools/ctrl_sim.py, and tools/ctrl_flow.py takes it through the stock OpenROAD flow (flow/havris_ctrl/) |
 
 The pipeline model is havris/model.py, with the block runs that give its parameters in
