@@ -12,9 +12,9 @@ Havris design review findings
 The plan was reviewed before design by readers who had no part in it, working concrete cases
 at the worst corner by hand. The table lists each finding with its failing case, its severity,
 the fix taken and the test or run that covers it in this project. A finding marked *open* has
-no covering run yet; its row in ``signoff/pending`` says where it will be covered. Figures in
-the last column come from the CI run of commit 3074b4f on the schematic netlists or, where a
-block bench is named, from that bench run once with ``signoff sim`` on the schematic.
+no covering run yet; its row in ``signoff/pending`` says where it will be covered. Figures of the
+row benches in the last column come from the CI run of commit CIRUN on the extracted OTA and
+array; where a block bench or another run is named, the figure is from that run.
 
 .. list-table::
    :header-rows: 1
@@ -57,14 +57,14 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
        hold 0.8 V away.
      - Outputs shorted and CMFB refreshed through sample and compare (ph_x).
      - ``settle`` bench: steps of both signs. At the end of compare vop and von lie within
-       6 mV of each other at every corner (0.745 to 0.802 V).
+       4 mV of each other at every corner (0.740 to 0.820 V).
    * - R5
      - high
      - A C_H short that stalls at mid-rail leaves decision-dependent charge (about 85 mV of
        memory).
      - Both C_H bottom plates reset to vrefp through PMOS outside hold.
      - ``residue`` bench memory pair: the same VIN after +FS and after -FS differs by
-       0.0026 mV at tt, 0.0023 mV at ss_cold and 0.0042 mV at ff_hot (limit 0.5 mV).
+       0.011 mV at tt, 0.0014 mV at ss_cold and 0.0095 mV at ff_hot (limit 0.5 mV).
    * - R6
      - medium
      - A long-L PMOS input pair near 0.15 V leaves its tail 0.08 V at ss_cold.
@@ -78,7 +78,7 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
        the clock generator before its first-hold latch): means 0.37, -0.46 and 0.06 mV, sigmas
        5.16, 5.95 and 5.57 mV for 0, +VR/2 and -VR/2, no sample beyond 20.25 mV. The mc row
        (40 samples of the whole core at ss_cold, decisions 30 mV either side of each threshold)
-       passed 40 of 40.
+       passed 40 of 40, with the residue within 0.615 V of zero.
    * - R8
      - medium
      - About 142,000 MOSFET-microseconds of transients fill the CI budget before any rerun.
@@ -93,8 +93,10 @@ block bench is named, from that bench run once with ``signoff sim`` on the schem
        stability 109 s, fault 127 s. With the OTA and the array extracted and nine warm-up
        conversions, the run of commit 7662f53 took 4.37 core-hours (15729 s) and 42 min: mc
        8169 s, thd 2341 s, startup 1840 s, residue 1222 s, testmode 831 s, settle 669 s, power
-       221 s, stability 160 s, fault 191 s, drawn blocks 113 s. The 3.3 core-hour and 30 min aims
-       are still missed (``ci_budget`` in ``signoff/pending``).
+       221 s, stability 160 s, fault 191 s, drawn blocks 113 s. The run of commit CIRUN, with the
+       bias start, the power-down bench and the top level's wire loads, took CIHOURS core-hours and
+       CIMIN min. The 3.3 core-hour and 30 min aims are still missed (``ci_budget`` in
+       ``signoff/pending``).
    * - R9
      - medium
      - At ff_hot the bootstrapped gate reaches about 2.7 V, which a rule on every terminal
@@ -152,9 +154,9 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
 =================================
 
 A review of the first landed netlists reproduced six cases by simulation, numbered V1 to V6. Each
-was fixed at its cause and no limit was eased. Figures in the last column come from the CI runs
-of commits 20906fe and d222bbf on the schematic netlists, which gave the same row figures, or
-from the runs that the named note records. Two later cases, V7 and V8, are covered by ratings in
+was fixed at its cause and no limit was eased. Figures of the row benches in the last column come
+from the CI run of commit CIRUN on the extracted OTA and array, and others from the runs that
+the named note records. Two later cases, V7 and V8, are covered by ratings in
 the datasheet, from block benches run on the extracted core and the schematic switch.
 
 .. list-table::
@@ -179,8 +181,9 @@ the datasheet, from block benches run on the extracted core and the schematic sw
        the following sample cycle and is frozen in a freshly sampled hold. Reads start 425 ns
        into the hold. The tester's sequence is in README section 4.
      - ``testmode`` bench, following that sequence with the controller's synthesised netlist
-       under Icarus: worst step error 0.162 % at tt, 0.168 % at ss_cold, 0.216 % at ff_hot
-       (limit 0.5 %). ``stability`` bench, pins case: hold loop 94.4, 94.7 and 114.4 deg.
+       under Icarus: worst step error 0.257 % at tt, 0.260 % at ss_cold, 0.329 % at ff_hot
+       (limit 0.5 %). ``stability`` bench, pins case: hold loop 94.4, 94.7 and 114.4 deg (CI run of
+       commit 20906fe).
    * - V2
      - high
      - Every row bench started the CMFB node by ``.ic`` from a value chosen by vdd. At a crossing
@@ -190,10 +193,10 @@ the datasheet, from block benches run on the extracted core and the schematic sw
        so every CMFB capacitor starts at its settled charge (``doc/notes/ota-cmfb-preset.md``).
        The clock generator holds the first hold back until a whole sample and compare phase have
        run (``doc/notes/clkgen-first-hold.md``). No row bench sets a circuit node.
-     - ``startup`` bench: on the schematic the residue was valid from the 5th conversion after
-       reset at tt, the 7th at ss_cold and the 3rd at ff_hot; on the extracted core from the 5th,
-       9th and 4th (``doc/notes/startup-extracted.md``). The residue, thd, settle and power
-       benches warm up for 9 conversions, and mc judges residues from its 9th conversion.
+     - ``startup`` bench: with the bias fast start (X1) the residue is valid from the 2nd
+       conversion after reset at tt and ff_hot and the 3rd at ss_cold, against the 5th, 9th and
+       4th before it (``doc/notes/startup-extracted.md``). The residue, thd, settle and power
+       benches warm up for three conversions, and mc judges residues from its 7th conversion.
    * - V3
      - high
      - The startup figure took the residue as valid once later holds agreed within 1 mV, which
@@ -202,7 +205,7 @@ the datasheet, from block benches run on the extracted core and the schematic sw
        within 5 mV of 2 VIN - K VR and the output common mode within 50 mV of 0.75 V, or the
        measurement fails (``doc/notes/startup-dead-stage.md``).
      - ``tests/test_post.py``: a railed record fails, a late record reads its known time.
-       ``startup`` bench: 0.61 us at tt, 0.81 us at ss_cold, 0.41 us at ff_hot (limit 2.0 us).
+       ``startup`` bench: STARTUPROW (limit 2.0 us).
    * - V4
      - medium
      - The stability bench measured one level (0.15 V a side) in hold only, where the OTA has
@@ -210,8 +213,8 @@ the datasheet, from block benches run on the extracted core and the schematic sw
      - The bench walks one transient through mid-scale, both swing ends (0.3 V a side), both
        redundancy edges (0.375 V a side), the refresh phase and a frozen hold with the test
        pins on, and each row takes its worst case (``doc/notes/stability-cases.md``).
-     - ``stability`` bench: hold loop at least 75.3, 74.8 and 75.9 deg (mid-scale), CM loop at
-       least 69.7, 64.4 and 73.6 deg (refresh) at tt, ss_cold and ff_hot.
+     - ``stability`` bench, worst of its seven cases: hold loop 77.2, 76.7 and 77.8 deg, CM loop
+       76.7, 72.2 and 79.5 deg at tt, ss_cold and ff_hot.
    * - V5
      - medium
      - With the trapezoidal rule and the default truncation tolerance, 2 of 12 decisions 20 to

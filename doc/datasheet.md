@@ -175,33 +175,42 @@ included) and every other cell schematic with estimated wire loads; "model" mean
 model of section 9 fed by block runs at that corner; "logic" means the controller's RTL and
 netlist.
 
-Every row comes from the CI run of commit cd73fea (`bash .ci/run` in a clean clone with an empty
-HOME), which gave SIGNOFF PASS. The transistor rows are identical to those of the CI run of commit
-ed6cd8d on the same netlists, and the model and controller rows to the `signoff sim` runs of the
-same files made before it.
+Every row comes from the CI run of commit CIRUN (`bash .ci/run` in a clean clone with an empty
+HOME), which gave SIGNOFF PASS for all three configurations. The extracted rows include the
+estimated wire loads of the top level (top/havris_core.spice).
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
-| residue gain (V/V) | 1.992 to 2.008 | 1.99727 | 1.99711 | 1.99700 | 0.00500 | extracted |
-| settling error at end of hold (mV) | <= 1 | 0.075 | 0.045 | 0.168 | 0.83 | extracted |
-| THD, 2.4 Vpp at 2.03 MHz (dBc) | <= -62 | -67.5 | -70.2 | -69.0 | 5.5 | extracted |
-| function at typical (LSB) | <= 2 | 0.32 | | | 1.68 | extracted |
-| function (LSB) | <= 2 | 0.32 | 0.31 | 0.37 | 1.63 | extracted |
+| residue gain (V/V) | 1.992 to 2.008 | 1.99724 | 1.99706 | 1.99697 | 0.00497 | extracted |
+| settling error at end of hold (mV) | <= 1 | 0.057 | 0.048 | 0.183 | 0.82 | extracted |
+| THD, 2.4 Vpp at 2.03 MHz (dBc) | <= -62 | -68.0 | -68.9 | -68.2 | 6.0 | extracted |
+| function at typical (LSB) | <= 2 | 0.39 | | | 1.61 | extracted |
+| function (LSB) | <= 2 | 0.39 | 0.37 | 0.46 | 1.54 | extracted |
 | Monte Carlo yield, 40 samples | >= 0.975 | | 1.0 (40 of 40) | | 0.025 | extracted |
-| test-mode step error (%) | <= 0.5 | 0.254 | 0.251 | 0.321 | 0.179 | extracted |
-| power (mW) | <= 1.0 | 0.366 | | | 0.634 | extracted |
-| power, stretch (mW) | <= 0.6 | 0.366 | | | 0.234 | extracted |
-| hold loop phase margin (deg) | >= 60 | 77.3 | 76.7 | 77.8 | 16.7 | extracted |
-| CM loop phase margin (deg) | >= 45 | 73.0 | 68.0 | 75.7 | 23.0 | extracted |
-| start-up (us) | <= 2 | 0.61 | 1.01 | 0.51 | 0.99 | extracted |
-| model SNDR, -0.5 dBFS at 2.0 MHz (dB) | >= 54 at ss_cold | 60.34 | 60.39 | 60.04 | 6.39 | model |
-| model SNDR, stretch (dB) | >= 57.5 | 60.34 | 60.39 | 60.04 | 2.54 | model |
-| model against transistors, residue gain (pp) | <= 0.1 | 0.016 | 0.016 | 0.024 | 0.076 | model |
+| test-mode step error (%) | <= 0.5 | 0.257 | 0.260 | 0.329 | 0.171 | extracted |
+| power (mW) | <= 1.0 | 0.372 | | | 0.628 | extracted |
+| power, stretch (mW) | <= 0.6 | 0.372 | | | 0.228 | extracted |
+| hold loop phase margin (deg) | >= 60 | 77.2 | 76.7 | 77.8 | 16.7 | extracted |
+| CM loop phase margin (deg) | >= 45 | 76.7 | 72.2 | 79.5 | 27.2 | extracted |
+| start-up (us) | <= 2 | STARTUP_TT | STARTUP_SS | STARTUP_FF | STARTUP_MARGIN | extracted |
+| model SNDR, -0.5 dBFS at 2.0 MHz (dB) | >= 54 at ss_cold | 60.19 | 60.32 | 59.78 | 6.32 | model |
+| model SNDR, stretch (dB) | >= 57.5 | 60.19 | 60.32 | 59.78 | 2.28 | model |
+| model against transistors, residue gain (pp) | <= 0.1 | 0.014 | 0.018 | 0.023 | 0.077 | model |
 | controller bench, failed checks | 0 | 0 | | | | logic |
 | controller reset test, unknown outputs | 0 | 0 | | | | logic |
 | controller routing violations | 0 | 0 | | | | logic |
 | controller slack at the slow corner (ns) | >= 0 | 0.996 | | | 0.996 | logic |
 | controller slack at the fast corner (ns) | >= 0 | 0.248 | | | 0.248 | logic |
+
+The rows of the project's own below come from the same run. They are not in the specification.
+
+| row | limit | tt | ss_cold | ff_hot | margin | source |
+|---|---|---|---|---|---|---|
+| bias line farthest from its level when rst_n rises (mV) | <= 10 | BIAS_TT | BIAS_SS | BIAS_FF | BIAS_MARGIN | extracted |
+| supply and reference current in power-down, typical (uA) | <= 1 | 0.011 | | | 0.989 | extracted |
+| supply and reference current in power-down (uA) | <= 5 | 0.011 | 0.0005 | 2.36 | 2.64 | extracted |
+| wake, pd falling to the first valid residue (us) | <= 1 | 0.46 | 0.61 | 0.41 | 0.39 | extracted |
+| hold frozen by a word set while asleep, against the steady residue (mV) | <= 1 | 0.15 | 0.15 | 0.33 | 0.67 | extracted |
 
 The function row is the worst reconstruction error over a full-scale stair with points 10 mV
 either side of each threshold. The test-mode row follows the sequence of section 3 with 10 pF
@@ -213,7 +222,7 @@ its flow judges slack with the kit's ss_100C_1v40 and ff_n40C_1v65 Liberty and a
 ## 6. Monte Carlo and crossings
 
 The Monte Carlo row runs 40 mismatch samples of the whole core at ss_cold. In every sample each
-decision 30 mV either side of each threshold was right, and the residue stayed within 0.613 V of
+decision 30 mV either side of each threshold was right, and the residue stayed within 0.615 V of
 zero at full scale and 40 mV either side of each threshold. The comparator bench alone, with 300
 samples at ss_cold (`make comp-mc`, schematic), gives the thresholds below.
 
@@ -240,11 +249,11 @@ run as section 5.
 
 | source | power (mW) |
 |---|---|
-| vdd | 0.341 |
+| vdd | 0.347 |
 | vrefp | 0.009 |
 | vrefn | 0.001 |
 | ibias | 0.015 |
-| total | 0.366 |
+| total | 0.372 |
 
 The second table gives the blocks that have a bench of their own, each from that bench alone.
 The rest of the vdd power goes to the switch drivers, bootstrap circuits and decode, which were
@@ -252,7 +261,7 @@ not measured apart.
 
 | block | power (mW) | corner | bench and netlist |
 |---|---|---|---|
-| OTA with bias and ibias | 0.273 | tt | ota_ac, extracted OTA (CI run of commit a0c9957, signoff/havris_ota.toml) |
+| OTA with bias and ibias | 0.272 | tt | ota_ac, extracted OTA (CI run of commit CIRUN, signoff/havris_ota.toml) |
 | clock generator with its loads | 0.032 | tt | clkgen, schematic (doc/blocks.md) |
 | comparator bank | 0.016 | ss_cold | comp, schematic (`signoff sim` on commit 0bf1af4) |
 
@@ -264,12 +273,23 @@ and converts a DC input of +3/8 VR. A second run wakes with force_en, the input'
 freeze and tp_en already set, as a tester would have left the test word, with 10 pF and
 100 MOhm on each test pin. The table gives its figures from the CI run of commit PDRUN.
 
-PDTABLE
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply and reference current in power-down (uA) | 0.011 | 0.0005 | 2.36 |
+| of which vdd (uA) | 0.011 | 0.0005 | 2.35 |
+| ibias pin voltage in power-down, 10 uA into the pin (V) | 0.666 | 0.707 | 0.623 |
+| wake, pd falling to the first valid residue (us) | 0.46 | 0.61 | 0.41 |
+| first valid hold after the wake | 1st | 1st | 1st |
+| frozen hold of the second run | 3rd | 3rd | 3rd |
+| its residue 425 ns in, against the steady residue of the first run (mV) | 0.15 | 0.15 | 0.33 |
+
+The wake time is set by the wake delay of havris_bias (0.29 to 0.47 us over the corners) and the
+first hold after it, whose residue is already valid.
 
 The kit's device models carry no gate leakage, so the power-down current is junction and
 subthreshold leakage alone. The ibias pin keeps taking its current in power-down through its
-input diode, at the diode's voltage (ibias_pin_v in the table), and that current is not in the
-table. The test controller is not in the power-down bench, because
+input diode, at the diode's voltage given in the table, and that current is not in the supply
+current. The test controller is not in the power-down bench, because
 its kit cells triple the cost of a time point. With its clock stopped, as the core holds it in
 power-down, it adds 0.9 nA at tt and 7.7 nA at ff_hot; with its clock running it would draw 3.1
 and 4.0 uA (ctrl_idle bench, `signoff sim signoff/havris.toml ctrl_idle` at tt and ff_hot on
@@ -433,7 +453,10 @@ the SNDR's correlation with each offset's magnitude is within +-0.04.
 The figures are drawn by tools/datasheet_plots.py (`make datasheet-plots`). The transistor
 figures and the loop gain come from the CI run of commit cd73fea (signoff/havris.toml and
 signoff/havris_ota.toml), the thresholds from the run of `make comp-mc` that section 6 gives, and
-the model figure from doc/model.
+the model figure from the records of doc/model at that commit. They were drawn before the fast
+bias start, the power-down mode, the top level's wire loads and the mended noise estimate of the
+model, and have not been redrawn since, because `make datasheet-plots` needs a run of `make
+comp-mc` on the same cells, which was not made. Section 5 gives the present figures.
 
 ![residue transfer](img/residue_transfer.png)
 
