@@ -13,7 +13,7 @@ The plan was reviewed before design by readers who had no part in it, working co
 at the worst corner by hand. The table lists each finding with its failing case, its severity,
 the fix taken and the test or run that covers it in this project. A finding marked *open* has
 no covering run yet; its row in ``signoff/pending`` says where it will be covered. Figures of the
-row benches in the last column come from the CI run of commit CIRUN on the extracted OTA and
+row benches in the last column come from the CI run of commit ed4532b on the extracted OTA and
 array; where a block bench or another run is named, the figure is from that run.
 
 .. list-table::
@@ -93,9 +93,9 @@ array; where a block bench or another run is named, the figure is from that run.
        stability 109 s, fault 127 s. With the OTA and the array extracted and nine warm-up
        conversions, the run of commit 7662f53 took 4.37 core-hours (15729 s) and 42 min: mc
        8169 s, thd 2341 s, startup 1840 s, residue 1222 s, testmode 831 s, settle 669 s, power
-       221 s, stability 160 s, fault 191 s, drawn blocks 113 s. The run of commit CIRUN, with the
-       bias start, the power-down bench and the top level's wire loads, took CIHOURS core-hours and
-       CIMIN min. The 3.3 core-hour and 30 min aims are still missed (``ci_budget`` in
+       221 s, stability 160 s, fault 191 s, drawn blocks 113 s. The run of commit ed4532b, with the
+       bias start, the power-down bench and the top level's wire loads, took 5.86 core-hours and
+       53 min. The 3.3 core-hour and 30 min aims are still missed (``ci_budget`` in
        ``signoff/pending``).
    * - R9
      - medium
@@ -155,7 +155,7 @@ Two further cases were found by reading the plan; they are numbered S1 and S2 he
 
 A review of the first landed netlists reproduced six cases by simulation, numbered V1 to V6. Each
 was fixed at its cause and no limit was eased. Figures of the row benches in the last column come
-from the CI run of commit CIRUN on the extracted OTA and array, and others from the runs that
+from the CI run of commit ed4532b on the extracted OTA and array, and others from the runs that
 the named note records. Two later cases, V7 and V8, are covered by ratings in
 the datasheet, from block benches run on the extracted core and the schematic switch.
 
@@ -205,7 +205,7 @@ the datasheet, from block benches run on the extracted core and the schematic sw
        within 5 mV of 2 VIN - K VR and the output common mode within 50 mV of 0.75 V, or the
        measurement fails (``doc/notes/startup-dead-stage.md``).
      - ``tests/test_post.py``: a railed record fails, a late record reads its known time.
-       ``startup`` bench: STARTUPROW (limit 2.0 us).
+       ``startup`` bench: 0.31 us at tt, 0.41 us at ss_cold, 0.31 us at ff_hot (limit 2.0 us).
    * - V4
      - medium
      - The stability bench measured one level (0.15 V a side) in hold only, where the OTA has
@@ -258,7 +258,7 @@ After every row was met with the OTA and the array drawn, the stage was run and 
 the README's targets as a new user would, both drawn blocks' sign-off with a parasitic reading
 of their extracted netlists, the startup bench with the bias and CMFB nodes saved, and the THD
 bench with the sampling nodes saved. The findings are numbered X1 to X9. Figures in the last
-column come from the CI run of commit CIRUN unless another run is named. X3, X4 and X5 are
+column come from the CI run of commit ed4532b unless another run is named. X3, X4 and X5 are
 covered by the drawing and frozen-hold work that follows, and stand in ``signoff/pending``
 until then.
 
@@ -280,8 +280,8 @@ until then.
        arrive eight times faster and keep their level when the copies drop out; no static
        power is added. Every bench warms up for three conversions, and mc judges its residues
        from the 7th (``doc/notes/bias-start-and-power-down.md``).
-     - Row ``bias_ready`` of the startup bench: X1FIG. The startup bench finds the residue
-       valid from X1CONV.
+     - Row ``bias_ready`` of the startup bench: 4.1, 7.2 and 7.0 mV at tt, ss_cold and ff_hot (limit 10 mV). The startup bench finds the residue
+       valid from the 2nd conversion after reset at tt and ff_hot and the 3rd at ss_cold.
    * - X2
      - high
      - The top level joined the cells with no wire load, so the summing-node routes, the
@@ -320,7 +320,7 @@ until then.
      - The post finds the sampling instant from the waveforms, as the delay at which VO fits
        VIN best (``doc/notes/thd-sampling-instant.md``).
      - ``tests/test_post.py``: known delays of 0.4, 0.97 and 2.5 ns are found within 2 ps. The
-       thd and residue benches: X6FIG.
+       thd and residue benches: gain beside THD 1.99705, 1.99685 and 1.99674 against the stair's 1.99724, 1.99706 and 1.99697 at tt, ss_cold and ff_hot.
    * - X7
      - medium
      - ``make test`` failed on a clean clone (no pytest), ``make blocks`` stopped at ota_op on

@@ -46,8 +46,8 @@ The table below gives each row of the specification with its figure at each corn
 open stand in `signoff/pending` with their reason. The datasheet (doc/datasheet.md) gives every
 row with its margin and source, the ratings, the tester's sequence and the model.
 
-The figures come from the CI run of commit d819fb2 (`bash .ci/run` in a clean clone with an empty
-HOME and a copy of the shared folder beside it, 54 min on 8 cores), which gave SIGNOFF PASS for
+The figures come from the CI run of commit ed4532b (`bash .ci/run` in a clean clone with an empty
+HOME and a copy of the shared folder beside it, 53 min on 8 cores), which gave SIGNOFF PASS for
 all three configurations with every planted fault caught. It ran `signoff run
 signoff/havris.toml` on Magic's extracted netlists of havris_ota and havris_capdac (wiring
 capacitance included) and the schematics of the other cells with their estimated wire loads,
@@ -90,7 +90,7 @@ The same run judged the rows of the project's own, for the bias start and the po
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| bias_ready (mV) | <= 10 | 4.8 | 8.9 | 7.6 | met |
+| bias_ready (mV) | <= 10 | 4.1 | 7.2 | 7.0 | met |
 | pd_current_tt (uA) | <= 1 | 0.011 | | | met |
 | pd_current (uA) | <= 5 | 0.011 | 0.0005 | 2.36 | met |
 | wake (us) | <= 1 | 0.46 | 0.61 | 0.41 | met |
@@ -106,11 +106,11 @@ testmode bench follows the tester's sequence of section 4. The gain printed besi
 the sampling instant that the THD post finds in the waveforms, is 1.99705, 1.99685 and 1.99674 at
 tt, ss_cold and ff_hot, within 0.00023 of the stair's (doc/notes/thd-sampling-instant.md).
 
-The sign-off took 5.94 core-hours of CPU (21380 s for signoff/havris.toml with every child) and
-54 min of wall time on 8 cores. That is over the 3.3 core-hour and 30 min aims, and stands in
-`signoff/pending` (ci_budget) with each bench's time. The benches simulate less than in the CI
-run of commit cd73fea (114 against 126 us of transients over the corners and samples), but they
-took more CPU time (the ci_budget row gives the figures).
+The sign-off took 5.86 core-hours of CPU (20969 s for signoff/havris.toml with every child) and
+53 min of wall time on 8 cores. That is over the 3.3 core-hour and 30 min aims, and stands in
+`signoff/pending` (ci_budget) with each bench's time. The benches whose length changed simulate
+116 us of transients over their corners and samples, against 126 us in the CI run of commit
+cd73fea, but they took more CPU time (the ci_budget row gives the figures).
 
 doc/blocks.md gives the block benches' figures and doc/crossings.md the blocks at the crossings
 of the supply, temperature, process and passive ranges, each from its named run outside CI.
@@ -135,10 +135,10 @@ each (`TYPICAL_CORES=2` runs two at a time). It prints each bench as it ends, th
 were extracted, each row with its limit and margin, the bench's other figures (the gain and the
 sampling instant beside THD among them) and a closing line with the rows met and missed and the
 wall time. A missing or unreadable result, or a missed row, fails the target. The runs stay in
-build/typical. In one run on 8 otherwise idle cores (commit 7662f53, drawn cells extracted) the
-four benches took 699 s, set by the THD bench's 7.4 us transient. Settling and power ended after
-about 200 s and the residue after 350 s. Two at a time on a machine shared with other runs
-(`make typical TYPICAL_CORES=2`, commit 3ff9c59) they took 1147 s and met every row:
+build/typical. In a clean clone of commit 2a19ad1 with an empty HOME, on 8 cores shared with
+one other simulation, the whole target took 682 s with its set-up, set by the THD bench's 6.76 us
+transient, and met every row. Settling and power ended after about 130 s and the residue after
+310 s:
 
 ```
 make typical
@@ -146,8 +146,8 @@ make typical
 
 The whole check builds the controller netlist from source, runs the tests, signs off every
 configuration in signoff/ and prints the pending list. This is what CI runs (`.ci/run`). In the
-CI run of commit cd73fea it took 42 min of wall time on 8 otherwise idle cores and 4.48
-core-hours of CPU (signoff/pending, ci_budget).
+CI run of commit ed4532b it took 53 min of wall time on 8 cores and 5.86 core-hours of CPU
+(signoff/pending, ci_budget).
 
 ```
 make check
@@ -155,7 +155,7 @@ make check
 
 Block benches outside CI run with `signoff sim signoff/havris.toml BENCH --corner CORNER`
 (ota_ac, ota_op, bsw_ron, bsw_track, bsw_stress, capdac_ron, decode, comp, clkgen, settled,
-frozen_drift), on the extracted havris_ota and havris_capdac like every row. No bench reads a
+frozen_drift, ctrl_idle), on the extracted havris_ota and havris_capdac like every row. No bench reads a
 device by its schematic name, since the extraction renumbers them; ota_op takes each Vdsat from
 replicas of the drawn fingers that follow the OTA's nodes (doc/blocks.md section 1). The make
 targets below run them and the longer records, outside CI. The table gives each target's wall

@@ -175,7 +175,7 @@ included) and every other cell schematic with estimated wire loads; "model" mean
 model of section 9 fed by block runs at that corner; "logic" means the controller's RTL and
 netlist.
 
-Every row comes from the CI run of commit CIRUN (`bash .ci/run` in a clean clone with an empty
+Every row comes from the CI run of commit ed4532b (`bash .ci/run` in a clean clone with an empty
 HOME), which gave SIGNOFF PASS for all three configurations. The extracted rows include the
 estimated wire loads of the top level (top/havris_core.spice).
 
@@ -192,7 +192,7 @@ estimated wire loads of the top level (top/havris_core.spice).
 | power, stretch (mW) | <= 0.6 | 0.372 | | | 0.228 | extracted |
 | hold loop phase margin (deg) | >= 60 | 77.2 | 76.7 | 77.8 | 16.7 | extracted |
 | CM loop phase margin (deg) | >= 45 | 76.7 | 72.2 | 79.5 | 27.2 | extracted |
-| start-up (us) | <= 2 | STARTUP_TT | STARTUP_SS | STARTUP_FF | STARTUP_MARGIN | extracted |
+| start-up (us) | <= 2 | 0.31 | 0.41 | 0.31 | 1.59 | extracted |
 | model SNDR, -0.5 dBFS at 2.0 MHz (dB) | >= 54 at ss_cold | 60.19 | 60.32 | 59.78 | 6.32 | model |
 | model SNDR, stretch (dB) | >= 57.5 | 60.19 | 60.32 | 59.78 | 2.28 | model |
 | model against transistors, residue gain (pp) | <= 0.1 | 0.014 | 0.018 | 0.023 | 0.077 | model |
@@ -206,7 +206,7 @@ The rows of the project's own below come from the same run. They are not in the 
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
-| bias line farthest from its level when rst_n rises (mV) | <= 10 | BIAS_TT | BIAS_SS | BIAS_FF | BIAS_MARGIN | extracted |
+| bias line farthest from its level when rst_n rises (mV) | <= 10 | 4.1 | 7.2 | 7.0 | 2.8 | extracted |
 | supply and reference current in power-down, typical (uA) | <= 1 | 0.011 | | | 0.989 | extracted |
 | supply and reference current in power-down (uA) | <= 5 | 0.011 | 0.0005 | 2.36 | 2.64 | extracted |
 | wake, pd falling to the first valid residue (us) | <= 1 | 0.46 | 0.61 | 0.41 | 0.39 | extracted |
@@ -261,7 +261,7 @@ not measured apart.
 
 | block | power (mW) | corner | bench and netlist |
 |---|---|---|---|
-| OTA with bias and ibias | 0.272 | tt | ota_ac, extracted OTA (CI run of commit CIRUN, signoff/havris_ota.toml) |
+| OTA with bias and ibias | 0.272 | tt | ota_ac, extracted OTA (CI run of commit ed4532b, signoff/havris_ota.toml) |
 | clock generator with its loads | 0.032 | tt | clkgen, schematic (doc/blocks.md) |
 | comparator bank | 0.016 | ss_cold | comp, schematic (`signoff sim` on commit 0bf1af4) |
 
@@ -271,7 +271,7 @@ The power-down bench (benches/powerdown.sp) starts the core in power-down with c
 averages the supply and reference currents over the last 100 ns of it, and then lets pd fall
 and converts a DC input of +3/8 VR. A second run wakes with force_en, the input's own code,
 freeze and tp_en already set, as a tester would have left the test word, with 10 pF and
-100 MOhm on each test pin. The table gives its figures from the CI run of commit PDRUN.
+100 MOhm on each test pin. The table gives its figures from the CI run of commit ed4532b.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -350,12 +350,13 @@ transfer over the swing, the GBW into 0.75 pF, the slew rate, the input capacita
 input-to-output coupling, and the input noise density. The array's capacitances are read from
 its extracted netlist, at the MIM unit value that the OTA bench simulates. The switch bench
 (benches/model/switch.sp) gives the sampling switch's on-resistance from 0.15 to 1.35 V. The
-comparator bench gives the thresholds, and a 17-conversion run of the core
-(benches/model/core_gain.sp, 9 warm-up conversions and two points in each segment) gives the hold
+comparator bench gives the thresholds, and an 11-conversion run of the core
+(benches/model/core_gain.sp, 3 warm-up conversions and two points in each segment) gives the hold
 length and the transistors' residue gain. The table gives the parameters at each corner, from
 `signoff sim signoff/havris.toml model --corner CORNER` on commit 51b0f95 of the model's branch
-(circuits as on 460d900; folders /tmp/model_tt, /tmp/model_ss and /tmp/model_ff_hot), whose
-figures other than the sampled noise repeat the runs of section 5.
+(circuits as on 460d900, whose core run had 17 conversions with nine warm-ups; folders
+/tmp/model_tt, /tmp/model_ss and /tmp/model_ff_hot). Their SNDR figures equal those of the CI
+run in section 5 to the digits shown.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -389,9 +390,9 @@ and filtered by one pole at beta times the GBW; the feedback network's own kT/C 
 top-plate reset switch are left out. Together they give 275, 241 and 319 uV rms at the input
 (238, 215 and 266 before), against 677 uV of 10-bit quantisation.
 
-The model's figures at each corner are in section 5, with the earlier sampled noise. With the
-sampled noise above the model gives 60.19, 60.32 and 59.78 dB (60.34, 60.39 and 60.04 in section
-5), against the limit of 54 dB at ss_cold. Without noise the model gives 60.78, 60.74 and
+The model's figures at each corner are in section 5. With the sampled noise above the model
+gives 60.19, 60.32 and 59.78 dB (60.34, 60.39 and 60.04 with the earlier estimate), against the
+limit of 54 dB at ss_cold. Without noise the model gives 60.78, 60.74 and
 60.51 dB at -0.5 dBFS, against 61.46 dB for an ideal 10-bit quantiser at that level. The static
 gain error is -0.142, -0.151 and -0.160 %, and the worst settling error of the record is 0.008,
 0.006 and 0.018 LSB. The model's residue gain on the transistors' stair points is 1.9970,

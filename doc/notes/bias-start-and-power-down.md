@@ -45,8 +45,15 @@ corner), run on the working tree before the top level's wire loads were added:
 | supply current in power-down (uA) | 0.011 | 0.0005 | 2.36 |
 | wake, pd falling to the first valid residue (us) | 0.456 | 0.606 | 0.406 |
 
-The CI run gives the final figures (signoff/havris.toml rows bias_ready, pd_current_tt,
-pd_current, wake and wake_freeze).
+With the top level's wire loads in, the CI run of commit ed4532b gave bias_ready 4.1, 7.2
+and 7.0 mV at tt, ss_cold and ff_hot (limit 10 mV), the residue valid from the 2nd conversion
+after reset at tt and ff_hot and the 3rd at ss_cold, and the power-down figures above unchanged
+(signoff/havris.toml rows bias_ready, pd_current_tt, pd_current, wake and wake_freeze). A first
+version of the startup bench ran 10 conversions after reset and read the settled bias over the
+last of them, 1 us after the release. vbcn is still recovering then from the common-mode swing of
+the first holds (836 mV 0.2 us after the release, 894 mV after 1 us, 896 mV after 2 us at
+ss_cold), so that version read 8.9 mV at ss_cold where the settled line is 7.2 mV away. The bench
+now runs 16 conversions.
 
 ## 4. First conversion after reset
 
@@ -66,3 +73,11 @@ conducted from rail to rail. A transient cannot leave that point without a distu
 comparator's output is now pulled low while the stage is in reset or power-down (rst_stage from
 havris_bias), so the decisions and every code line downstream sit at a defined level there, and
 the current fell to the figures above.
+
+## 6. Nodes in power-down
+
+Every bootstrapped switch is open in power-down (ph_s, ph_x and ph_h low, the output short held
+off by the stage's reset, tp_on low), so each boost capacitor sits between vdd and vss through
+its precharge devices and no node is left floating above vdd. An operating point of the
+sleeping core with every cell schematic (not a row, run outside signoff with the deck's corner
+header at tt and ff_hot) put every node between 0 V and vdd, the highest 1.1 uV above vdd.

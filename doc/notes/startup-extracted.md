@@ -24,3 +24,7 @@ twice at VR/4 after its six threshold-window points, so that it judges residues 
 conversion. The testmode bench's first frozen hold already comes after the 10th. A start that
 does not leave the parked common mode (a preset nearer the node's settled level) was not found
 in this round; the startup row (at most 2 us) is met with 1.0 us at ss_cold.
+
+The bias fast start of havris_bias (doc/notes/bias-start-and-power-down.md) later made the
+residue valid from the 2nd conversion at tt and ff_hot and the 3rd at ss_cold, and every bench
+now warms up for three conversions.
