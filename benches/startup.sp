@@ -63,12 +63,12 @@ vpar1 par_vdd 0 {vdd}
 * settled level of the bias lines is read over the last conversion.
 save v(vdd) v(rst_n) v(vinp) v(vinn) v(vop) v(von) v(ph_hold)
 save v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.vbcp) v(xdut.xcore.vbcn)
-tran 0.5n 2600n
+let tend = 2600n
+tran 0.5n $&tend
 
 * Bias at the release of rst_n against its level over the last conversion
 let half = @vpar1[dc]/2
 meas tran release when v(rst_n)=$&half rise=1
-let tend = 2600n
 let tfrom = tend - 100n
 meas tran vbp_release find v(xdut.xcore.vbp) at=$&release
 meas tran vbn_release find v(xdut.xcore.vbn) at=$&release

@@ -36,7 +36,8 @@ first delay from a 1 um mirror device spread from 357 to 764 ns over the same co
 the narrow device's current moved with the corner.
 
 Figures of `signoff sim signoff/havris.toml startup` (ss_cold and tt) and `powerdown` (every
-corner), run on the working tree before the top level's wire loads were added:
+corner), run on the uncommitted working tree after commit 494b3c6, before the top level's
+wire loads were added:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
