@@ -99,12 +99,14 @@ The same run judged the rows of the project's own, for the bias start and the po
 In the mc run every decision 30 mV either side of each threshold was right in all 40 samples at
 ss_cold. The stability rows take the worst of seven cases: mid-scale, both swing ends, both
 redundancy edges, a frozen hold with the test pins on, and the refresh phase, which sets the CM
-row. The startup bench drives a full-scale input of alternating sign from a supply ramp, and its
-residue is valid from the 2nd conversion after reset at tt and ff_hot and the 3rd at ss_cold, so
-every bench warms up for three conversions (doc/notes/bias-start-and-power-down.md). The
-testmode bench follows the tester's sequence of section 4. The gain printed beside THD, read at
-the sampling instant that the THD post finds in the waveforms, is 1.99705, 1.99685 and 1.99674 at
-tt, ss_cold and ff_hot, within 0.00023 of the stair's (doc/notes/thd-sampling-instant.md).
+row. The startup row is the time from 90 % of vdd until every residue is within 1 mV of its
+settled value, with rst_n released 0.1 us after vdd reaches 90 %. The startup bench drives a
+full-scale input of alternating sign from a supply ramp, and its residue is valid from the 2nd
+conversion after reset at tt and ff_hot and the 3rd at ss_cold, so every bench warms up for three
+conversions (doc/notes/bias-start-and-power-down.md). The testmode bench follows the tester's
+sequence of section 4. The gain printed beside THD, read at the sampling instant that the THD
+post finds in the waveforms, is 1.99705, 1.99685 and 1.99674 at tt, ss_cold and ff_hot, within
+0.00023 of the stair's (doc/notes/thd-sampling-instant.md).
 
 The sign-off took 5.86 core-hours of CPU (20969 s for signoff/havris.toml with every child) and
 53 min of wall time on 8 cores. That is over the 3.3 core-hour and 30 min aims, and stands in

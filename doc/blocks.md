@@ -93,9 +93,11 @@ The tracking bench holds the switch on, so it leaves out charge injection and th
 instant. An earlier over-range case at 1.45 V read 1.815 V at tt and 1.818 V at ss_cold, over
 the limit, so the absolute maximum input is rated at 1.42 V a pin (0.07 V above full scale). The
 bench's over-range case sweeps 0.1 to 1.42 V at the smallest width (w = 2, the highest boost
-ratio). Every other oxide pair of the cell stays below 1.72 V there (Vgs 1.67 V, Vgd 1.71 V at
-ss_cold). At ss_cold the figure fell from 1.818 V to 1.481 V for 30 mV less input, so it is
-steep near the rating, which keeps 32 mV of margin at tt.
+ratio). In that bench, a lone cell whose output follows its input, every other oxide pair of
+the main switch stays below 1.72 V (Vgs 1.67 V, Vgd 1.71 V at ss_cold). At ss_cold the figure
+fell from 1.818 V to 1.481 V for 30 mV less input, so it is steep near the rating, which keeps
+32 mV of margin at tt. In the running core at vdd 1.6 V the test gates, the gate-discharge
+cascodes and the enable complements of the switches exceed 1.8 V (the datasheet, section 4).
 
 ## 4. Comparator and clock generator (comp, clkgen)
 

@@ -8,7 +8,9 @@ other cells schematic. The OTA misses its gain, GBW and headroom budgets at 1.4 
 GBW budget also at ff, 1.6 V, 85 C with high resistors and capacitors, and its headroom budget by
 0.07 mV at ss, 1.4 V, -20 C with low ones. There the longest reference switch time constant of the
 array is also 3 ps over its budget. The +VR/2 and -VR/2 comparators miss their 5 mV mean budget
-at ss, 1.4 V, 85 C and at ff, 1.6 V, -20 C. Every other figure is met.
+at ss, 1.4 V, 85 C and at ff, 1.6 V, -20 C. Every other block figure is met. Of the
+specification's rows, settling and the test-mode step fail at 1.4 V and 85 C at ff, tt and ss
+on the extracted core (section 8).
 
 ## 1. Crossings
 
@@ -173,7 +175,9 @@ level and the break-before-make of the C_H switches.
 Because the OTA misses its budgets at 1.4 V and 85 C, the residue bench of the specification rows
 was run once at those two crossings (`signoff sim benches/crossings.toml residue --corner
 ss_hot_1v4,ff_hot_1v4`, cells of commit e6b9201, on the schematic
-before the OTA and the array were drawn). Both rows it serves are met there. THD, settling
+before the OTA and the array were drawn). Both rows it serves are met there. The settling and
+test-mode rows fail at 1.4 V and 85 C at ff, tt and ss on the extracted core, for the cause
+that doc/notes/crossings-ota-hot-low-supply.md gives (signoff/pending, crossing_ota_hot). THD
 and the other rows were not run at the crossings.
 
 | row | limit | ss_hot_1v4 | ff_hot_1v4 |

@@ -139,7 +139,8 @@ bounds.
 
 ## 4. Operating conditions and ratings
 
-The stage meets every row of section 5 over the operating conditions below.
+The stage meets every row of section 5 over the operating conditions below, except settling and
+the test-mode step, which fail at 1.4 V and 85 C (signoff/pending, crossing_ota_hot).
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -157,13 +158,23 @@ operating conditions and these ratings the figures of section 5 are not guarante
 | parameter | rating | source |
 |---|---|---|
 | vinp, vinn | 0.1 to 1.42 V | bsw_stress bench (`signoff sim`, schematic, commit 0bf1af4): main switch Vgb while off 1.768, 1.481 and 1.733 V at tt, ss_cold and ff_hot against 1.8 V |
-| vdd | 1.6 V | highest supply simulated; the kit's 1.8 V devices are rated 1.8 V |
+| vdd | 1.6 V | highest supply simulated; some switch devices exceed the kit's 1.8 V device rating there (below) |
 
 The input rating comes from the bootstrapped switch at its smallest width (w = 2), whose boost
 ratio is the highest. At 1.45 V the main switch's gate-to-body voltage while off read 1.815 V at
-tt and 1.818 V at ss_cold, over the 1.8 V oxide rating. At 1.42 V every oxide pair of the cell
-stays at or below 1.768 V (Vgs 1.67 V, Vgd 1.71 V, Vgb while off 1.768 V) at every corner. The
-bench swept 0.1 to 1.42 V, so inputs below 0.1 V were not simulated.
+tt and 1.818 V at ss_cold, over the 1.8 V oxide rating. At 1.42 V every oxide pair of the main
+switch of a lone cell whose output follows its input, as the bsw_stress bench runs it, stays at or
+below 1.768 V (Vgs 1.67 V, Vgd 1.71 V, Vgb while off 1.768 V) at every corner. The bench swept 0.1
+to 1.42 V, so inputs below 0.1 V were not simulated.
+
+Other devices of the switches in place in the running core exceed the kit's 1.8 V rating at
+vdd 1.6 V. When a test gate closes onto a discharged test pin, its gate-to-pin voltage briefly
+exceeds 1.8 V, until the pin has charged. The gate-discharge cascodes of the bootstrapped
+switches exceed 1.8 V from drain to source at full-scale inputs. The slow enable complements of
+the switches over- and undershoot the rails at each enable edge in normal operation, which takes
+the gate oxide of the bootstrap capacitor's pull-down in the flip switch, and the drain to
+source of the complement's PMOS, over 1.8 V. No row of the specification sets a device rating,
+and the circuit has not been changed for these stresses.
 
 ## 5. Electrical characteristics
 
@@ -215,9 +226,10 @@ The rows of the project's own below come from the same run. They are not in the 
 The function row is the worst reconstruction error over a full-scale stair with points 10 mV
 either side of each threshold. The test-mode row follows the sequence of section 3 with 10 pF
 and 100 MOhm on each test pin. The start-up row is the time from 90 % of vdd until every residue
-is within 1 mV of its settled value, with the controller's kit cells as transistors. The
-controller's rows have no transistor corner: its bench and reset test run once in Icarus, and
-its flow judges slack with the kit's ss_100C_1v40 and ff_n40C_1v65 Liberty and a 5 % derate.
+is within 1 mV of its settled value, with rst_n released 0.1 us after vdd reaches 90 % and the
+controller's kit cells as transistors. The controller's rows have no transistor corner: its
+bench and reset test run once in Icarus, and its flow judges slack with the kit's ss_100C_1v40
+and ff_n40C_1v65 Liberty and a 5 % derate.
 
 ## 6. Monte Carlo and crossings
 
@@ -237,7 +249,8 @@ locked corners do not pair (`make crossings` on commit 306fd04, drawn OTA and ar
 doc/crossings.md). The budgets of the plan missed there stand in `signoff/pending`. At 1.4 V and
 85 C the OTA gives 59.1 dB (ff) and 60.2 dB (ss) of gain over +-0.3 V a side against 66 dB and
 101.3 and 98.7 MHz of GBW against 110 MHz. On the schematic, residue gain and function were met
-at those crossings (1.9969 and 1.9959, 0.21 and 0.31 LSB). The +-VR/2 thresholds sit 6.25 mV
+at those crossings (1.9969 and 1.9959, 0.21 and 0.31 LSB). On the extracted core, settling and
+the test-mode step fail at 1.4 V and 85 C at ff, tt and ss. The +-VR/2 thresholds sit 6.25 mV
 and 5.25 mV from ideal at two crossings against the 5 mV mean budget, far inside the 30 mV of
 the Monte Carlo row.
 

@@ -37,7 +37,14 @@ MHz at 1.4 V and 112.0 MHz at 1.6 V (high R and C).
 
 A gain of 59.4 dB with a feedback factor of about 0.36 gives a static gain
 error near 0.3 % at the swing ends, against 0.17 % allowed for finite gain and
-settling together. No specification row was run at these crossings.
+settling together.
+
+The settling and test-mode rows fail at 1.4 V and 85 C at ff, tt and ss on the
+extracted core. Through a long hold the output common mode creeps up and takes
+the high output further into the region where the P cascode runs in triode and
+the gain collapses, so the residue shrinks during the hold. The residue_gain
+and function rows were met at these crossings on the schematic (doc/crossings.md
+section 8); THD was not run at them.
 
 ## 3. Fix
 
