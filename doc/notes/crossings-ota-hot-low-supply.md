@@ -42,9 +42,8 @@ settling together.
 The settling and test-mode rows fail at 1.4 V and 85 C at ff, tt and ss on the
 extracted core. Through a long hold the output common mode creeps up and takes
 the high output further into the region where the P cascode runs in triode and
-the gain collapses, so the residue shrinks during the hold. The residue_gain
-and function rows were met at these crossings on the schematic (doc/crossings.md
-section 8); THD was not run at them.
+the gain collapses, so the residue shrinks during the hold. doc/crossings.md
+section 8 gives the rows that were met at these crossings and those not run.
 
 ## 3. Fix
 
